@@ -1,0 +1,61 @@
+# erdlo: capacitor-less 1.8 V LDO on SKY130.
+#
+#   make run     the whole regulator at the typical corner: power-up, DC, load steps, quiescent
+#                current, stability; prints the main figures (signoff sim, one bench at a time)
+#   make test    the project's own tests, then `signoff run -j 2` on the whole configuration, then the
+#                open items (signoff/pending). Only a final line SIGNOFF PASS is signed off.
+#   make blocks  the block benches of benches/blocks at tt (plain ngspice, the kit loaded by .lib,
+#                the kit's HSPICE compatibility mode set in build/blocks/init/.spiceinit)
+#
+# Needs: ngspice (45), signoff, python3 with pytest (make deps installs pytest into build/venv).
+
+CONFIG  := signoff/erdlo.toml
+VENV    := build/venv
+PY      := $(VENV)/bin/python3
+PDK_ROOT ?= /opt/pdk
+JOBS    ?= 2
+TYPICAL := powerup dc loadstep iq stability psrr ea_gain
+
+.PHONY: run test deps pytest signoff pending blocks clean
+
+deps: $(PY)
+$(PY):
+	mkdir -p build
+	/usr/bin/python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+
+run: deps
+	@for b in $(TYPICAL); do \
+	  echo "== $$b, tt"; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$b --corner tt || exit 1; \
+	done
+
+pytest: deps
+	$(PY) -m pytest -q tests
+
+signoff: deps
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(JOBS) $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: open items (rows not yet met, parts not yet built)"
+	@cat signoff/pending
+
+test: deps
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+blocks:
+	@mkdir -p build/blocks/init
+	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/blocks/init/.spiceinit
+	@for corner in tt; do \
+	  mkdir -p build/blocks/$$corner; \
+	  printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp 27\n.param vdd=3.0\n' $$corner > build/blocks/$$corner/kit.spice; \
+	done
+	@for deck in benches/blocks/*.sp; do \
+	  echo "== $$deck"; \
+	  (cd build/blocks/tt && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks/init timeout 600 ngspice -b $(CURDIR)/$$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' ) || exit 1; \
+	done
+
+clean:
+	rm -rf build/signoff build/blocks

@@ -1,0 +1,245 @@
+"""Figures of the erdlo transient, DC and loop benches, from the files the
+deck wrote with wrdata into its run folder.
+
+    python3 benches/post.py BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR (signoff runs this after each run of the
+deck). Prints `name = value` lines in the units of the locked rows. A figure
+that cannot be measured is not printed: the script says why on stdout and
+exits 1, so that the run gives no value instead of a wrong one.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import meas  # noqa: E402
+from meas import MeasureError  # noqa: E402
+
+VNOM = 1.8            # V, the nominal output
+BAND = 0.02 * VNOM    # V, the +/-2 % band of the start-up time (36 mV)
+TOL_REC = 0.018       # V, the recovery band of the load steps
+VBAT_START = 2.1      # V, a ramp's start event: VBAT crossing the lowest input
+SETTLE_START = 100e-6  # s, the start-up limit: later windows are the settled ones
+SETTLE_LOAD = 50e-6    # s, after a load edge of the power-up bench
+IDLE_AVG = 10e-6       # s, the ground-current average before a load edge
+PLATEAU_AVG = 1e-6     # s, the settled value of a load-step plateau
+
+
+def _columns(folder, name, *columns):
+    """The named columns of a record that the deck wrote; a missing file, column or garbled row
+    fails (meas.read_table, meas.column)."""
+    tab = meas.read_table(os.path.join(folder, name))
+    return [meas.column(tab, c) for c in columns]
+
+
+def _load_edges(t, il, direction):
+    """Starts of the steps of a load current (A) in one direction.
+
+    A step is found where the load crosses the middle of its range; its start
+    is the last time before that where the load was still within 0.01 % of
+    the range of its level 1 us before the crossing. Windows that must not see
+    an edge end there: with no output capacitor, VOUT moves within
+    nanoseconds of the edge's start. Fails if there is no step."""
+    lo, hi = min(il), max(il)
+    if hi - lo < 1e-3:
+        raise MeasureError("the load current has no step")
+    tol = 1e-4 * (hi - lo)
+    starts = []
+    for t_mid in meas.crossings(t, il, (lo + hi) / 2, direction):
+        before = meas.value_at(t, il, t_mid - 1e-6)
+        level = before + tol if direction == "up" else before - tol
+        starts.append(max(c for c in meas.crossings(t, il, level, direction) if c <= t_mid))
+    if not starts:
+        raise MeasureError(f"no {direction} edge of the load")
+    return starts
+
+
+def powerup(folder):
+    """Power-up bench: VBAT ramp with EN following, 20 mA, EN off and on, 20 mA."""
+    t, vbat, en, vout, il, ignd = _columns(folder, "powerup.dat", "time", "v(vbat)", "v(en_src)",
+                                           "v(vout)", "i(vil)", "i(vgnd)")
+
+    t_ramp = meas.first_reach(t, vbat, VBAT_START - 1e-6)
+    on = _load_edges(t, il, "up")
+    off = _load_edges(t, il, "down")
+    en_up = meas.crossings(t, en, max(en) / 2, "up")
+    en_dn = meas.crossings(t, en, max(en) / 2, "down")
+    if len(on) != 2 or len(off) != 1 or not en_dn or len(en_up) < 2:
+        raise MeasureError(f"unexpected sequence: load on {on}, off {off}, EN up {en_up}, down {en_dn}")
+    t_restart = en_up[-1]
+    if not off[0] < en_dn[-1] < t_restart < on[1]:
+        raise MeasureError("the restart does not fall between the two loaded phases")
+
+    starts = [
+        ("ramp", meas.settle_time(t, vout, t_ramp, on[0], VNOM - BAND, VNOM + BAND)),
+        ("EN restart", meas.settle_time(t, vout, t_restart, on[1], VNOM - BAND, VNOM + BAND)),
+    ]
+    windows = [
+        (t_ramp + SETTLE_START, on[0]),
+        (on[0] + SETTLE_LOAD, off[0]),
+        (t_restart + SETTLE_START, on[1]),
+        (on[1] + SETTLE_LOAD, t[-1]),
+    ]
+    err = meas.max_error(t, vout, windows, VNOM)
+    out = [f"vout_err_mv = {err * 1e3:.6g}"]
+    # the highest VOUT of each start, up to the start of the load edge that ends its no-load phase
+    # (the ramp's from the record's start, the restart's from its EN edge): the start-up overshoot
+    for a, b in ((t[0], on[0]), (t_restart, on[1])):
+        out.append(f"vout_peak_v = {max(meas.window_values(t, vout, a, b)):.6g}")
+    missing = []
+    for name, ts in starts:
+        if ts is None:
+            missing.append(f"t_start_us: no entry into 1.8 V +/- 2% that holds after the {name}")
+        else:
+            out.append(f"t_start_us = {ts * 1e6:.6g}")
+    for edge in on:
+        out.append(f"ignd_ua = {meas.mean(t, ignd, edge - IDLE_AVG, edge - 1e-7) * 1e6:.6g}")
+    return out, missing
+
+
+def loadstep(folder):
+    """Load-step bench: 0.1 -> 20 -> 0.1 mA with 100 ns edges; ipd is the drain
+    current of the amplifier's VG pull-down device (design review R5)."""
+    t, vout, il, ignd, ipd = _columns(folder, "loadstep.dat", "time", "v(vout)", "i(vil)",
+                                      "i(vgnd)", "ipd")
+    ups = _load_edges(t, il, "up")
+    dns = _load_edges(t, il, "down")
+    if len(ups) != 1 or len(dns) != 1 or not ups[0] < dns[0]:
+        raise MeasureError(f"expected one up then one down step, got up {ups}, down {dns}")
+    t_up, t_dn, t_end = ups[0], dns[0], t[-1]
+    v_pre = meas.mean(t, vout, t_up - PLATEAU_AVG, t_up)
+    v_hi = meas.mean(t, vout, t_dn - PLATEAU_AVG, t_dn)
+    v_lo = meas.mean(t, vout, t_end - PLATEAU_AVG, t_end)
+    rec = [
+        ("0.1 -> 20 mA", meas.settle_time(t, vout, t_up, t_dn, v_hi - TOL_REC, v_hi + TOL_REC)),
+        ("20 -> 0.1 mA", meas.settle_time(t, vout, t_dn, t_end, v_lo - TOL_REC, v_lo + TOL_REC)),
+    ]
+    under = v_pre - min(meas.window_values(t, vout, t_up, t_dn))
+    over = max(meas.window_values(t, vout, t_dn, t_end)) - v_hi
+    out, missing = [], []
+    for name, tr in rec:
+        if tr is None:
+            missing.append(f"t_rec_us: no entry within 18 mV that holds after the {name} step")
+        else:
+            out.append(f"t_rec_us = {tr * 1e6:.6g}")
+    out.append(f"undershoot_mv = {under * 1e3:.6g}")
+    out.append(f"overshoot_mv = {over * 1e3:.6g}")
+    for t_at in (t_up, t_dn, t_end):
+        out.append(f"ignd_ua = {meas.mean(t, ignd, t_at - PLATEAU_AVG, t_at) * 1e6:.6g}")
+    # design review R5: the amplifier's VG pull-down current, its peak over the up step's plateau
+    # and its idle value before the step
+    out.append(f"ipd_peak_ua = {max(meas.window_values(t, ipd, t_up, t_dn)) * 1e6:.6g}")
+    out.append(f"ipd_idle_ua = {meas.mean(t, ipd, t_up - PLATEAU_AVG, t_up) * 1e6:.6g}")
+    return out, missing
+
+
+PLATEAU_MIN = 10e-6   # s, the shortest span of constant load and VBAT that the dc bench holds
+DC_AVG = 2e-6         # s, the settled value: mean over a plateau's last 2 us
+
+
+def plateaus(t, il, vbat, vout):
+    """Settled points of a staircase: spans of at least PLATEAU_MIN where the
+    load and VBAT both stay within 1e-6 of their values at the span's start
+    (relative to 20 mA and 1 V). Returns (load A, VBAT V, mean VOUT over the
+    span's last DC_AVG, the span's end s) for each, in time order."""
+    if not (len(t) == len(il) == len(vbat) == len(vout)) or len(t) < 2:
+        raise MeasureError("the dc record's columns differ in length or are too short")
+    out = []
+    k0 = 0
+    for k in range(1, len(t) + 1):
+        if k < len(t) and abs(il[k] - il[k0]) <= 2e-8 and abs(vbat[k] - vbat[k0]) <= 1e-6:
+            continue
+        if t[k - 1] - t[k0] >= PLATEAU_MIN:
+            out.append((il[k0], vbat[k0], meas.mean(t, vout, t[k - 1] - DC_AVG, t[k - 1]), t[k - 1]))
+        k0 = k
+    return out
+
+
+def dc(folder):
+    """DC bench: a staircase in a transient. Load plateaus at the first VBAT
+    level (0 to 20 mA at VBAT = vdd); line plateaus at the highest load (VBAT
+    2.1 to 3.6 V at 20 mA). The no-load plateau's supply current is isup_ua."""
+    t, vbat, vout, il, isup = _columns(folder, "dc.dat", "time", "v(vbat)", "v(vout)", "i(vil)",
+                                       "i(vbat)")
+    pts = plateaus(t, il, vbat, vout)
+    if not pts:
+        raise MeasureError("no plateau of constant load and VBAT")
+    v_first = pts[0][1]
+    load = [(i, v) for i, vb, v, _ in pts if abs(vb - v_first) <= 1e-6]
+    i_max = max(i for i, _ in load) if load else 0.0
+    line = [(vb, v) for i, vb, v, _ in pts if abs(i - i_max) <= 2e-8]
+    i_load, v_load = [p[0] for p in load], [p[1] for p in load]
+    v_bat, v_line = [p[0] for p in line], [p[1] for p in line]
+    if not load or max(i_load) - min(i_load) < 19.9e-3:
+        raise MeasureError("the load plateaus do not span 0 to 20 mA")
+    if not line or max(v_bat) - min(v_bat) < 1.49:
+        raise MeasureError("the line plateaus do not span 2.1 to 3.6 V")
+    # the first plateau is the no-load one after the start; VBAT's current flows out of its +
+    if abs(pts[0][0]) > 2e-8:
+        raise MeasureError("the first plateau is not at no load")
+    t_idle = pts[0][3]
+    return [
+        f"isup_ua = {-meas.mean(t, isup, t_idle - DC_AVG, t_idle) * 1e6:.6g}",
+        f"vout_min = {min(v_load):.6f}",
+        f"vout_max = {max(v_load):.6f}",
+        # V/A is mV/mA
+        f"load_reg = {meas.excursion(i_load, v_load):.6g}",
+        f"line_reg = {meas.excursion(v_bat, v_line) * 1e3:.6g}",
+    ], []
+
+
+def stability(folder, loads=("0.1m", "1m", "20m")):
+    """Loop gain broken at VG by Middlebrook's double injection, one pair of
+    AC runs a load: stab_<load>_v.dat (voltage injection: real and imaginary
+    parts of v(vga) and v(vgb)) and stab_<load>_i.dat (current injection of
+    1 A AC into the break: real and imaginary parts of i(vinj), the part that
+    flows into the amplifier's side)."""
+    out = []
+    for name in loads:
+        tv_tab = meas.read_table(os.path.join(folder, f"stab_{name}_v.dat"))
+        ti_tab = meas.read_table(os.path.join(folder, f"stab_{name}_i.dat"))
+        f = meas.column(tv_tab, "frequency")
+        if meas.column(ti_tab, "frequency") != f:
+            raise MeasureError(f"{name}: the two injections have different frequencies")
+        vx = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vxr"), meas.column(tv_tab, "vxi"))]
+        vy = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vyr"), meas.column(tv_tab, "vyi"))]
+        ix = [complex(a, b) for a, b in zip(meas.column(ti_tab, "ixr"), meas.column(ti_tab, "ixi"))]
+        gain = []
+        for a, b, c in zip(vx, vy, ix):
+            if b == 0 or c == 1:
+                raise MeasureError(f"{name}: degenerate injection")
+            gain.append(meas.loop_gain(-a / b, c / (1 - c)))
+        pm, fc = meas.phase_margin(f, gain)
+        out.append(f"pm_deg = {pm:.6g}")
+        out.append(f"ugf_mhz = {fc / 1e6:.6g}")
+        out.append(f"loop_db = {20 * math.log10(abs(gain[0])):.6g}")
+    return out, []
+
+
+BENCHES = {"powerup": powerup, "loadstep": loadstep, "dc": dc, "stability": stability}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}} [FOLDER]")
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set")
+        return 2
+    try:
+        lines, missing = BENCHES[argv[1]](folder)
+    except MeasureError as err:
+        print(f"{argv[1]}: cannot measure: {err}")
+        return 1
+    for ln in lines:
+        print(ln)
+    for ln in missing:
+        print(ln)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,191 @@
+"""benches/post.py on synthetic bench outputs (tests/cases/make_cases.py) and on
+a known loop simulated in ngspice (tests/cases/loop_known.sp)."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+POST = os.path.join(ROOT, "benches", "post.py")
+
+
+def run_post(bench, folder):
+    res = subprocess.run([sys.executable, POST, bench, folder], capture_output=True, text=True,
+                         timeout=60)
+    figs = {}
+    for line in res.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figs.setdefault(name.strip(), []).append(float(value))
+    return res.returncode, figs, res.stdout
+
+
+def test_cases_are_what_the_generator_writes(tmp_path):
+    # the committed synthetic cases must be the generator's output, byte for byte
+    copy = tmp_path / "cases"
+    shutil.copytree(CASES, copy)
+    subprocess.run([sys.executable, str(copy / "make_cases.py")], check=True, timeout=60)
+    for folder in ("powerup_ok", "loadstep_ok", "dc_fall", "dc_rise", "stability_ok"):
+        for name in os.listdir(os.path.join(CASES, folder)):
+            with open(os.path.join(CASES, folder, name)) as a, open(copy / folder / name) as b:
+                assert a.read() == b.read(), f"{folder}/{name} differs from make_cases.py's output"
+
+
+def test_powerup_figures():
+    rc, f, _ = run_post("powerup", os.path.join(CASES, "powerup_ok"))
+    assert rc == 0
+    # a 25 mV dip in the last settled window; 10 mV under load elsewhere
+    assert f["vout_err_mv"] == [pytest.approx(25, abs=0.01)]
+    # ramp: VBAT crosses 2.1 V at 7 us, VOUT overshoots through the band and re-enters at 19.8 us;
+    # restart: EN crosses half at 337.5 us, VOUT enters at 357.1 us
+    assert f["t_start_us"] == [pytest.approx(12.8, abs=0.01), pytest.approx(19.6, abs=0.01)]
+    assert f["ignd_ua"] == [pytest.approx(25, abs=0.01), pytest.approx(40, abs=0.01)]
+    # ramp: 1.85 V at 17 us; restart: 1.80 V, its plateau (the 1.79 V under load is after the edge)
+    assert f["vout_peak_v"] == [pytest.approx(1.85, abs=1e-9), pytest.approx(1.80, abs=1e-9)]
+
+
+def _powerup_with(tmp_path, bumps):
+    """The synthetic power-up record with VOUT raised to v at each sample time t of bumps."""
+    lines = open(os.path.join(CASES, "powerup_ok", "powerup.dat")).read().splitlines()
+    out = [lines[0]]
+    for ln in lines[1:]:
+        cols = ln.split()
+        for t_b, v_b in bumps:
+            if abs(float(cols[0]) - t_b) < 1e-9:
+                cols[3] = f"{v_b:.12e}"
+        out.append(" " + " ".join(cols))
+    (tmp_path / "powerup.dat").write_text("\n".join(out) + "\n")
+    return run_post("powerup", str(tmp_path))
+
+
+def test_powerup_peak_belongs_to_its_start(tmp_path):
+    # the other order: the restart's peak (1.95 V at 345 us) above the ramp's (1.85 V)
+    rc, f, _ = _powerup_with(tmp_path, [(345e-6, 1.95)])
+    assert rc == 0
+    assert f["vout_peak_v"] == [pytest.approx(1.85, abs=1e-9), pytest.approx(1.95, abs=1e-9)]
+
+
+def test_powerup_peak_ends_before_the_load_edge(tmp_path):
+    # 2.2 V at 157.5 us and 487.5 us lie inside the load edges (which start at 157 and 487 us):
+    # a load transient, not the start's; 1.9 V at 156.5 us is the ramp's own
+    rc, f, _ = _powerup_with(tmp_path, [(157.5e-6, 2.2), (487.5e-6, 2.2), (156.5e-6, 1.9)])
+    assert f["vout_peak_v"] == [pytest.approx(1.9, abs=1e-9), pytest.approx(1.80, abs=1e-9)]
+
+
+def _cut_row_and_run(tmp_path, bench, case, row, keep):
+    """A copy of a case's record with one row cut short; post's exit code and figures."""
+    lines = open(os.path.join(CASES, case, f"{bench}.dat")).read().splitlines()
+    lines[row] = " ".join(lines[row].split()[:keep])
+    (tmp_path / f"{bench}.dat").write_text("\n".join(lines) + "\n")
+    rc, f, _ = run_post(bench, str(tmp_path))
+    return rc, f
+
+
+def test_powerup_garbled_record_fails(tmp_path):
+    # a row cut short in the middle of the record must stop the measurement: no peak, exit 1
+    assert _cut_row_and_run(tmp_path, "powerup", "powerup_ok", 300, 4) == (1, {})
+
+
+def test_powerup_without_an_entry_gives_no_start_time(tmp_path):
+    # the same record with the output left at 1.70 V after the restart: no entry, exit 1
+    src = os.path.join(CASES, "powerup_ok", "powerup.dat")
+    lines = open(src).read().splitlines()
+    out = [lines[0]]
+    for ln in lines[1:]:
+        cols = ln.split()
+        if float(cols[0]) > 340e-6:
+            cols[3] = f"{min(float(cols[3]), 1.70):.12e}"
+        out.append(" " + " ".join(cols))
+    (tmp_path / "powerup.dat").write_text("\n".join(out) + "\n")
+    rc, f, text = run_post("powerup", str(tmp_path))
+    assert rc == 1
+    assert f["t_start_us"] == [pytest.approx(12.8, abs=0.01)]
+    assert "no entry" in text
+
+
+def test_loadstep_figures():
+    rc, f, _ = run_post("loadstep", os.path.join(CASES, "loadstep_ok"))
+    assert rc == 0
+    # edges start (0.01 % of the step) at 30.00001 and 50.00001 us; entries at 32.7347 and 53.7703 us
+    assert f["t_rec_us"] == [pytest.approx(2.73469, abs=2e-4), pytest.approx(3.77029, abs=2e-4)]
+    assert f["undershoot_mv"] == [pytest.approx(200, abs=0.1)]
+    assert f["overshoot_mv"] == [pytest.approx(300, abs=0.1)]
+    assert f["ignd_ua"] == [pytest.approx(30, abs=0.1), pytest.approx(100, abs=0.1),
+                            pytest.approx(60, abs=0.1)]
+    # the pull-down's peak in the up step (15 uA), not the 3 uA at the down step; idle 0.02 uA
+    assert f["ipd_peak_ua"] == [pytest.approx(15, abs=0.01)]
+    assert f["ipd_idle_ua"] == [pytest.approx(0.02, abs=1e-4)]
+
+
+@pytest.mark.parametrize("folder,load_reg,line_reg,vmin,vmax", [
+    ("dc_fall", 0.1, 2.0, 1.7962, 1.7982),
+    ("dc_rise", 0.15, 3.0, 1.800, 1.803),
+])
+def test_dc_figures_are_magnitudes(folder, load_reg, line_reg, vmin, vmax):
+    rc, f, _ = run_post("dc", os.path.join(CASES, folder))
+    assert rc == 0
+    assert f["load_reg"] == [pytest.approx(load_reg, rel=1e-3)]
+    assert f["line_reg"] == [pytest.approx(line_reg, rel=1e-3)]
+    assert f["vout_min"] == [pytest.approx(vmin, abs=1e-6)]
+    assert f["vout_max"] == [pytest.approx(vmax, abs=1e-6)]
+    assert f["isup_ua"] == [pytest.approx(25, abs=1e-3)]
+
+
+def test_dc_without_the_line_plateaus_fails(tmp_path):
+    # the staircase cut after the load plateaus: no line sweep to judge, exit 1 and no figure
+    lines = open(os.path.join(CASES, "dc_fall", "dc.dat")).read().splitlines()
+    keep = [lines[0]] + [ln for ln in lines[1:] if float(ln.split()[0]) <= 166e-6]
+    (tmp_path / "dc.dat").write_text("\n".join(keep) + "\n")
+    rc, f, out = run_post("dc", str(tmp_path))
+    assert rc == 1
+    assert f == {}
+    assert "line plateaus" in out
+
+
+def test_dc_garbled_record_fails(tmp_path):
+    # a row cut short in the middle of the record must stop the measurement
+    assert _cut_row_and_run(tmp_path, "dc", "dc_rise", 200, 3) == (1, {})
+
+
+def _pm_ref(t0, p1, p2):
+    a = 1 / (p1 * p1 * p2 * p2)
+    b = 1 / (p1 * p1) + 1 / (p2 * p2)
+    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * (1 - t0 * t0))) / (2 * a))
+    return 180 - math.degrees(math.atan(w / p1) + math.atan(w / p2))
+
+
+def test_stability_figures_one_a_load():
+    rc, f, _ = run_post("stability", os.path.join(CASES, "stability_ok"))
+    assert rc == 0
+    # T0 = 1000, p1 = 1e6 rad/s, p2 = 1e9, 3e9, 0.5e9 rad/s for the three loads
+    want = [_pm_ref(1000, 1e6, p2) for p2 in (1e9, 3e9, 0.5e9)]
+    assert f["pm_deg"] == [pytest.approx(w, abs=0.3) for w in want]
+    assert f["loop_db"] == [pytest.approx(60, abs=0.01)] * 3
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_known_loop_in_ngspice(tmp_path):
+    # the injection deck of the stability bench on a loop with T(0) = 500 and one pole
+    shutil.copy(os.path.join(CASES, "loop_known.sp"), tmp_path)
+    subprocess.run(["ngspice", "-b", "loop_known.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+    for load in ("1m", "20m"):
+        for kind in ("v", "i"):
+            shutil.copy(tmp_path / f"stab_0.1m_{kind}.dat", tmp_path / f"stab_{load}_{kind}.dat")
+    rc, f, _ = run_post("stability", str(tmp_path))
+    assert rc == 0
+    assert f["loop_db"][0] == pytest.approx(20 * math.log10(500), abs=0.05)
+    # one pole: 90 degrees plus the small lag left at the crossing of the second node's RC
+    assert 89 < f["pm_deg"][0] < 91
+
+
+@pytest.mark.parametrize("bench", ["powerup", "loadstep", "dc", "stability"])
+def test_missing_files_fail(bench, tmp_path):
+    rc, f, _ = run_post(bench, str(tmp_path))
+    assert rc == 1
+    assert f == {}

@@ -1,0 +1,38 @@
+"""Tests of docs/results.py, the README's results table, on a small table in tests/cases/."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "docs"))
+import results  # noqa: E402
+
+CASE = (ROOT / "tests/cases/results_table.md").read_text()
+
+
+def specs():
+    import tomllib
+    return tomllib.loads((ROOT / "signoff/erdlo.limits.toml").read_text())["spec"]
+
+
+def test_rows_copied_in_lock_order_and_missing_rows_pending():
+    out = results.render(specs(), results.read_table(CASE), "a run").splitlines()
+    lines = [line for line in out if line.startswith("| ") and not line.startswith("| Row")]
+    assert [line.split("|")[1].strip() for line in lines] == [s["name"] for s in specs()]
+    by_name = {line.split("|")[1].strip(): line for line in lines}
+    assert "| 75.299 | dB | ss | met | schematic |" in by_name["ea_gain"]
+    assert "missed, pending (signoff/pending)" in by_name["load_reg"]
+    assert "missed, pending (signoff/pending); a stretch row, it gates nothing" in by_name["undershoot"]
+    assert "| not run |" in by_name["function_tt"] and "pending" in by_name["function_tt"]
+
+
+@pytest.mark.parametrize("bad", [
+    CASE.replace("| Worst |", "| Best |"),                       # not signoff's header
+    CASE.replace("| ss | 75.299 |", "| ss |"),                   # a cell missing
+    CASE + "| A row of no locked limit | at most 1 | 1 | V | tt | 1 | 1 | met on the schematic |\n",
+    "",                                                          # empty
+])
+def test_garbled_tables_fail(bad):
+    with pytest.raises(results.ResultsError):
+        results.render(specs(), results.read_table(bad), "a run")
