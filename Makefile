@@ -2,7 +2,7 @@
 #
 #   make run     the whole regulator at the typical corner: power-up, DC, load steps, quiescent
 #                current, stability; prints the main figures (signoff sim, one bench at a time)
-#   make test    the project's own tests, then `signoff run -j 2` on the whole configuration, then the
+#   make test    the project's own tests, then `signoff run -j JOBS` on the whole configuration, then the
 #                open items (signoff/pending). Only a final line SIGNOFF PASS is signed off.
 #   make blocks  the block benches of benches/blocks at tt (plain ngspice, the kit loaded by .lib,
 #                the kit's HSPICE compatibility mode set in build/blocks/init/.spiceinit)
@@ -13,6 +13,7 @@ CONFIG  := signoff/erdlo.toml
 VENV    := build/venv
 PY      := $(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
+# ngspice runs side by side in signoff run, one thread each; .ci/run sets it to the cores it has, at most 8
 JOBS    ?= 2
 TYPICAL := powerup dc loadstep iq stability psrr ea_gain
 

@@ -8,7 +8,7 @@
 * cascodes and the NMOS cascode mirror; 9.8 uA from VBAT in the amplifier, plus 1.4 uA in the
 * pull-down's replica and sensor. Transient pull-down of OUT (design review R5): below 1 nA on OUT
 * at idle (ff 120 C 3.6 V), 0.39 to 0.66 mA peak on a 0.1 -> 20 mA step (loadstep, sign-off run
-* at f0b3953).
+* at 27ccee6).
 *
 * Loop sign: FB drives M1 (drain f1, the mirror-diode side), VREF drives M2 (drain f2, the output
 * side). VOUT up -> FB up -> more current in M1, less in the mirror diode and its copy, less in M2
@@ -106,7 +106,7 @@ XCc f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * at a few mV, MD and MO are at VGS ~ 0, nothing of the sensor's idle lands on OUT, and the path
 * has no small-signal gain (the loop's phase margin does not see it). When VOUT falls, gq falls
 * with it; MS's current above 2 uA runs into MD and MO copies it x6 onto OUT, 0.39 to 0.66 mA peak
-* (loadstep, all corners, sign-off run at f0b3953). It answers falls of VOUT only. MS draws
+* (loadstep, all corners, sign-off run at 27ccee6). It answers falls of VOUT only. MS draws
 * through MSL, a vbp-biased limiter, so the path is off until the bias is up.
 * Rq x Cq = 150 ns: the path is a differentiator. A long time constant (10 MOhm, 20 us) made it
 * read VOUT's slow return from the start-up overshoot, and its return after the sink has emptied a
@@ -114,7 +114,7 @@ XCc f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * (docs/failures.md). At 150 ns only fast falls (a load edge) fire it.
 * Idle current on OUT (MO's drain before the up step, loadstep): 0.58 nA at ff 120 C 3.6 V
 * (0.02 mV at VOUT through I/gm_in), 3 fA at ss -40 C 2.1 V.
-* Result (signoff run -j 2 signoff/erdlo.toml at f0b3953, loadstep over tt/ss/ff x 2.1/3.6 V x
+* Result (signoff run -j 2 signoff/erdlo.toml at 27ccee6, loadstep over tt/ss/ff x 2.1/3.6 V x
 * -40/120 C x 0/50 pF, with the sink at 2 Ib and the soft-start in place): undershoot 318 to 608 mV
 * (was 1152 to 1518 mV with the f2 sensor, first whole sign-off run), worst at 120 C and 0 pF;
 * recovery 0.15 to 3.09 us; 0.39 to 0.66 mA peak; overshoot 260 to 441 mV (docs/failures.md).

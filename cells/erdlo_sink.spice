@@ -19,12 +19,12 @@
 *   idle 20 us after a reset start 16.4 uA        15.4 uA          18.9 uA
 *   shutdown, 50 pF to 10 %       3.1 us          5.3 us           3.3 us
 *   lowest g in shutdown          -493 mV         -364 mV          -446 mV
-* The idle is the regulator's minimum load (iq at tt 39.1 to 40.1 uA, sign-off run at f0b3953): its gm
+* The idle is the regulator's minimum load (iq at tt 39.1 to 40.1 uA, sign-off run at 27ccee6): its gm
 * through Cs damps the output pole with no load (light_load.sp). Mr1/Mr2 take part of the
 * coupling back within microseconds at tt and ff (VBAT on their gates), and Rs lets g dip below
 * VSS when Mpd empties VOUT in shutdown (its junctions clamp it); the load steps still recover in
 * 0.15 to 3.09 us with 0.26 to 0.44 V of overshoot over all 24 corners (loadstep, sign-off run
-* at f0b3953). The first cut (Ib/10, switch alone, no DC path) idled at 0.8 to 1.2 uA with
+* at 27ccee6). The first cut (Ib/10, switch alone, no DC path) idled at 0.8 to 1.2 uA with
 * coupling 0.93 and shutdown g at -11 mV, and let the regulator oscillate at no load with 50 pF
 * (docs/failures.md).
 

@@ -2,7 +2,7 @@
 
 Each finding of the plan's first review, the test or run that answers it, and its figures. Unless
 a line says otherwise, the figures come from one whole sign-off run, `signoff run -j 2
-signoff/erdlo.toml` on the cells and benches of commit f0b3953 (2026-12-25, SIGNOFF OPEN, every
+signoff/erdlo.toml` at commit 27ccee6 (2026-12-25, SIGNOFF OPEN, every
 figure from the schematic netlists), read from the run folders' logs under build/signoff/erdlo/spec/.
 The cases of the second review are in doc/design_review.rst.
 
