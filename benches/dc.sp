@@ -8,7 +8,7 @@ erdlo dc: settled output over load 0 to 20 mA at VBAT = vdd, then over VBAT 2.1 
 * ngspice at ss, -40 C, 2.1 V (Newton, gmin and source stepping all fail on the self-biased bias
 * with its hysteretic EN and power-good logic), and the transient op that ngspice then falls back
 * to leaves a path-dependent state; a .dc sweep from it jumped to a non-converged solution between
-* 0.1 and 0.2 mA (docs/failures.md). Here the circuit powers up as it does in use, and every
+* 0.1 and 0.2 mA (doc/failures.md). Here the circuit powers up as it does in use, and every
 * figure is the mean of VOUT over the last 2 us of a 15 us plateau, by which time the loop
 * (recovery about 1 us, loadstep bench) has settled to well under 10 uV.
 .include cells/erdlo.spice

@@ -103,7 +103,7 @@ XMN4 n41 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=1 ad=4.64 as=4.64 
 * Two vbp units in parallel, one instance a unit: 2 Ib (2 uA at tt) sets the sink's idle at
 * 16.4 uA at tt (four fingers each a copy of the replica, DIBL at VDS = 1.8 V; iq bench), a
 * minimum load whose gm through Cs damps the output with no load (erdlo_sink.spice,
-* docs/failures.md). Ib grows with temperature (0.81 to 1.22 uA), and so does this minimum load,
+* doc/failures.md). Ib grows with temperature (0.81 to 1.22 uA), and so does this minimum load,
 * where the pass device leaks most.
 XMQ1 vqfg vbp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMQ2 vqfg vbp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

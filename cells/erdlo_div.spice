@@ -41,8 +41,8 @@ XCff FB   VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * capacitive divider above the doublet (pole 1/(2 pi x 100 kOhm x 7.5 pF) = 0.21 MHz, zero
 * 1/(2 pi x R_top x C_ff) = 1.06 MHz): FB = 0.13 x VOUT there, which keeps the outer loop's
 * crossing below the inner (Cc) loop's. Without it PM fell to 16 deg at 0.1 mA, 50 pF (stability,
-* tt, -40 C, 3.6 V); with it 53 deg at tt and 39.7 deg at ff, 120 C, 3.6 V (see docs/failures.md).
+* tt, -40 C, 3.6 V); with it 53 deg at tt and 39.7 deg at ff, 120 C, 3.6 V (see doc/failures.md).
 * Large-signal cost: FB lags VOUT by ~0.75 us (100 kOhm x 7.5 pF); VOUT peaked at 2.9 V at every
-* start until erdlo_bias's soft-start made the amplifier's reference ramp (docs/failures.md).
+* start until erdlo_bias's soft-start made the amplifier's reference ramp (doc/failures.md).
 XCb  FB   VSS  sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 .ends erdlo_div

@@ -95,7 +95,7 @@ XMn4 OUT vcn n4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 nf=1 ad=4.64 as=4.64 p
 * (0.5 to 0.6 MHz) falls between Cb's pole (0.21 MHz) and zero (1.06 MHz); a larger Cc moves the
 * zero gm_in x beta / Cc below it: PM at no load, 50 pF, tt -40 C 3.6 V, with the sink's gate at
 * vqfg, 22 / 31 / 42 / 46 / 51 / 57 deg for 18 / 24 / 30 / 32 / 34 / 36 um, while 0.1 mA fell
-* from 85 to 50 deg (benches/blocks/light_load.sp; docs/failures.md). Was 24 x 24 um (1.15 pF).
+* from 85 to 50 deg (benches/blocks/light_load.sp; doc/failures.md). Was 24 x 24 um (1.15 pF).
 * Top plate (c0) on f2, bottom plate (c1, the larger substrate parasitic) on VOUT.
 XCc f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
@@ -111,13 +111,13 @@ XCc f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * Rq x Cq = 150 ns: the path is a differentiator. A long time constant (10 MOhm, 20 us) made it
 * read VOUT's slow return from the start-up overshoot, and its return after the sink has emptied a
 * down-step overshoot, as falls: it fired and pumped VOUT back up, a relaxation oscillation at ff
-* (docs/failures.md). At 150 ns only fast falls (a load edge) fire it.
+* (doc/failures.md). At 150 ns only fast falls (a load edge) fire it.
 * Idle current on OUT (MO's drain before the up step, loadstep): 0.58 nA at ff 120 C 3.6 V
 * (0.02 mV at VOUT through I/gm_in), 3 fA at ss -40 C 2.1 V.
 * Result (signoff run -j 2 signoff/erdlo.toml at 27ccee6, loadstep over tt/ss/ff x 2.1/3.6 V x
 * -40/120 C x 0/50 pF, with the sink at 2 Ib and the soft-start in place): undershoot 318 to 608 mV
 * (was 1152 to 1518 mV with the f2 sensor, first whole sign-off run), worst at 120 C and 0 pF;
-* recovery 0.15 to 3.09 us; 0.39 to 0.66 mA peak; overshoot 260 to 441 mV (docs/failures.md).
+* recovery 0.15 to 3.09 us; 0.39 to 0.66 mA peak; overshoot 260 to 441 mV (doc/failures.md).
 * The undershoot is set by the path's delay: VOUT reaches its minimum 5 ns (0 pF) to 15 ns (50 pF)
 * into the edge, after only 1 to 3 mA of the step, because the ~6 pF on VOUT (0 pF load) falls
 * ~0.4 V before MS has lifted dq by a threshold; more mirror gain (x12, x24) only pulls later.
@@ -128,7 +128,7 @@ XMQr qr  qr  VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=300 L=1 nf=15 ad=43.5 as=4
 * Rq: DC feed of gq from qr, 50 kOhm of res_high_po (w = 0.35, weff = 0.326 um: body 325 ohm/sq x
 * (49.2 + 0.247) / 0.326 = 49.3 kOhm, heads 0.7 kOhm). Not res_xhigh_po: its body resistance is an
 * expression of its own voltage, and on a short unit it let the powerup bench's solution jump gq
-* to 38 V within one time step (docs/failures.md).
+* to 38 V within one time step (doc/failures.md).
 XRq qr  gq  VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
 * Cq: 2 fF/um2 x (38.6 + 0.15)^2 um2 = 3.0 pF, about 7x MS's gate (coupling ~0.87); top plate
 * (c0) on gq, bottom plate on VOUT.

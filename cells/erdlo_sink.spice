@@ -26,7 +26,7 @@
 * 0.15 to 3.09 us with 0.26 to 0.44 V of overshoot over all 24 corners (loadstep, sign-off run
 * at 27ccee6). The first cut (Ib/10, switch alone, no DC path) idled at 0.8 to 1.2 uA with
 * coupling 0.93 and shutdown g at -11 mV, and let the regulator oscillate at no load with 50 pF
-* (docs/failures.md).
+* (doc/failures.md).
 
 .subckt erdlo_sink VOUT VSS vqfg enb qrst ena
 
@@ -66,7 +66,7 @@ XMb   vqfg vqfg pm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=2 ad=0.29 as=
 * 0.5 to 5 MHz crossing. With the switch alone g was tied to vqfg (a few kOhm, 2 MHz corner): a
 * start whose ringing dipped FB below the power-good threshold held qrst high, the sink's damping
 * vanished and the ringing kept qrst high, a limit cycle of 1.66 to 2.03 V at no load and 50 pF
-* (docs/failures.md). 3 tau = 4.5 us, inside qrst's 4 us hold after FB is good plus the start.
+* (doc/failures.md). 3 tau = 4.5 us, inside qrst's 4 us hold after FB is good plus the start.
 XRs   g    gs   VSS sky130_fd_pr__res_high_po w=0.35 l=300
 * Msw: minimum width at L = 0.5 (1 um): least junction leakage and charge injection; on at ss,
 * -40 C, 2.1 V with VGS = 1.4 V, its resistance small against Rs.
@@ -78,7 +78,7 @@ XMsw  gs   qrst vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=
 * tt, 3.6 V (iq bench, Rs in place, no DC path). Mr1/Mr2, gates on ena (VBAT), return g to vqfg
 * after qrst falls and hold it against leakage. Gated from VOUT (VGS = 1.02 V, below threshold at
 * ss, -40 C) one device left g at 1.17 V, 6.8 mA in the sink, after a 1 ms VBAT ramp, where the
-* reset switch had not conducted (docs/failures.md). Two in series, minimum width at the longest
+* reset switch had not conducted (doc/failures.md). Two in series, minimum width at the longest
 * binned L (20 um): tens to hundreds of nS, Cs x R from microseconds (ff, 3.6 V) to tens of
 * microseconds (ss, -40 C, 2.1 V).
 XMr1  g    ena  rm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

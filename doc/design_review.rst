@@ -3,7 +3,7 @@ erdlo design review: cases held against the plan
 
 Each case below was raised by reading the plan and the specification, and held for the plan as
 written. For each: the case in short, the run or test that answers it, and what became of it.
-The plan's own first review (findings R1 to R5) is answered in docs/review.md.
+The plan's own first review (findings R1 to R5) is answered in doc/review.md.
 
 1. The sink's reset could leave it conducting
 ---------------------------------------------
@@ -32,7 +32,7 @@ Run
    a factor of e at tt) for the few microseconds that the DC path (Mr1/Mr2) takes to pull the
    gate back, against the 55 times of the case.
    The whole regulator's ground current after each start at both ramps is printed by the powerup
-   bench (ignd_ua) and after each load plateau by the loadstep bench; docs/review.md (R2, R3)
+   bench (ignd_ua) and after each load plateau by the loadstep bench; doc/review.md (R2, R3)
    holds those figures.
 
 Outcome
@@ -81,7 +81,7 @@ Run
    7.1 uS at idle, where the solve does not reach the 1 mA point. The sink is passive at VOUT;
    what it adds to the regulator's loop lies in the plant that the stability bench sees from
    VG, and a second probe has no loop to break. Its idle gm through Cs is what damps the output
-   at no load (docs/failures.md, light-load oscillation).
+   at no load (doc/failures.md, light-load oscillation).
 
 Outcome
    Wrong for this design. Should the sink's gate ever get gain (the overshoot target of R3 is not

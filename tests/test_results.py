@@ -1,11 +1,11 @@
-"""Tests of docs/results.py, the README's results table, on a small table in tests/cases/."""
+"""Tests of doc/results.py, the README's results table, on a small table in tests/cases/."""
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "docs"))
+sys.path.insert(0, str(ROOT / "doc"))
 import results  # noqa: E402
 
 CASE = (ROOT / "tests/cases/results_table.md").read_text()

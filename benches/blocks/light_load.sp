@@ -10,7 +10,7 @@
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(vga)/v(vgb) with a 1 V series injection, Ti = i/(1 - i)
 * with a 1 A shunt injection. Operating point: a transient power-up alone (optran 0 0 0: VBAT and
 * the load ramped over 100 us, 300 us in all), as Newton with gmin stepping lands on a point with
-* VOUT below ground at -40 C, 2.1 V (docs/failures.md); the sink's gate has a DC path (Mr1, Mr2), so the
+* VOUT below ground at -40 C, 2.1 V (doc/failures.md); the sink's gate has a DC path (Mr1, Mr2), so the
 * power-up's end is the settled state.
 * Prints, for loads 0, 10 uA, 30 uA, 0.1 mA, 1 mA and 20 mA: vout_v, vg_v, the sink's gate and vqfg
 * (vsinkg_v, vqfg_v), loop_db, ugf_hz and pm_deg at the first and the last unity crossing

@@ -1,6 +1,6 @@
 """Start-up curve of the datasheet: VOUT after the EN restart of the powerup bench.
 
-    python3 docs/plot_startup.py OUT.png LABEL=RUN_FOLDER [LABEL=RUN_FOLDER ...]
+    python3 doc/plot_startup.py OUT.png LABEL=RUN_FOLDER [LABEL=RUN_FOLDER ...]
 
 Each RUN_FOLDER is a powerup run folder (its powerup.dat, columns time, v(vbat), v(en_src),
 v(vout), ...). The time axis starts 5 us before the restart's EN edge (EN crossing half its

@@ -44,7 +44,7 @@ The gm ratios of lines 2 and 3 are the amplifier's operating point at tt, 27 C (
 3 uA a side, moderate inversion; the folded sources at 5 uA in strong inversion, gm/ID = 5.5; the
 mirror at 2 uA, gm/ID = 9), as printed by the amplifier's block bench (benches/blocks/ea_*.sp, tt).
 At ss, -40 C the input pair's gm/ID rises (19 against 15), so lines 2 and 3 shrink there. Line 3
-first had W = 6, L = 10 (60 um2, 0.79 mV); that mirror sat in triode (docs/failures.md), and
+first had W = 6, L = 10 (60 um2, 0.79 mV); that mirror sat in triode (doc/failures.md), and
 W = 10, L = 8 (80 um2) took its place at the same share of the budget.
 
 Line 4 in full: a unit is one res_high_po of W = 1.41 um and L = 649 um, 150 kOhm at 325 ohm/sq.
