@@ -1,14 +1,21 @@
-erdlo iq: quiescent current at no load after a full start from EN
-* iq_ua is I(VBAT) averaged over 150 to 200 us, in a transient that starts disabled (EN low) and
-* enables at 5 us: never from .op, which would set the sink's floating gate by hand (R2).
+erdlo iq: quiescent current at no load after a start from EN
+* The current is read from a transient after a full start, never from .op, which would set the
+* sink's floating gate by hand.
 .include cells/erdlo.spice
+
+* SOURCES
 VBAT vbat 0 {vdd}
+* enabled at 5 us
 VEN en_src 0 pwl(0 0 5u 0 6u {vdd})
 REN en_src en 1k
 VREF ref_src 0 1.2
 RREF ref_src vref 10k
 Vgnd vss 0 0
+
+* REGULATOR
 xdut vbat vss vout vref en erdlo
+
+* ANALYSIS
 .tran 0.1u 200u 0 1u
 
 .control

@@ -1,27 +1,24 @@
-erdlo_bias soft-start bench: vrs ramp, power-good bypass, enea, shutdown
-* Run from build/run/bias/ with kit.spice (corner .lib, .temp, .param vdd).
-* VREF through 10 kOhm. FB stands for the closed loop: it follows vrs through the divider's
-* 100 kOhm (a bench source, so that qrst can release once vrs has reached VREF).
-* Sequence: EN rises at 5 us (1 us edge, through 1 kOhm); 0.1 uA is drawn out of vrs from 150 us
-* (the bypass's resistance is the step it makes); EN falls at 200 us; shutdown read at 240 us.
-* Prints t_enea_us (EN's half crossing to enea's: the amplifier's enable waits for the bias),
-* t_vrs98_us (to vrs = 0.98 x VREF, the start band), t_qrst_us (to qrst's fall), vrs_end_v,
-* r_byp_kohm (VREF pin to vrs with 0.1 uA drawn: the bypass in parallel with R, after qrst), vrs_off_v and i_vref_off_na (VREF's current
-* in shutdown).
+erdlo_bias soft-start: vrs ramp, bypass, enea and shutdown
+* Run from build/blocks/CORNER/, where kit.spice sets the corner, temperature and vdd (make blocks).
 .include kit.spice
 .include ../../../cells/erdlo_bias.spice
 
+* SOURCES
 VBAT vbat 0 {vdd}
+* EN rises at 5 us and falls at 200 us
 VEN en_s 0 pwl(0 0 5u 0 6u {vdd} 200u {vdd} 201u 0)
 REN en_s en 1k
 VREF vref_s 0 1.2
 RREF vref_s vref 10k
+* FB follows vrs through 100 kOhm, as the closed loop would, so that qrst can release.
 EFB fb_s 0 vrs 0 1
 RFB fb_s fb 100k
+* 0.1 uA out of vrs from 150 us reads the bypass's resistance
 Iout vrs 0 pwl(0 0 150u 0 150.1u 0.1u 200u 0.1u 200.1u 0)
 
+* BLOCK
 XB vbat 0 en fb vref vbn vbp vcp vcn vqfg ena enb qrst vrs enea erdlo_bias
-* next-stage loads: gates of the EA and the sink (estimates, as in bias_pg_tb)
+* next-stage gate loads, estimated
 CBN vbn 0 2p
 CBP vbp vbat 2p
 CCN vcn 0 0.5p
@@ -38,6 +35,7 @@ set num_threads=1
 save en vrs qrst enea vbat vref
 tran 20n 240u 0 50n
 let half = v(vbat)/2
+* delays from EN's half crossing
 meas tran t_en when v(en)=half rise=1
 meas tran t_ea when v(enea)=half rise=1
 let t_enea_us = (t_ea - t_en)*1e6
@@ -46,9 +44,11 @@ let t_vrs98_us = (t_98 - t_en)*1e6
 meas tran t_q when v(qrst)=half fall=1 from=7u
 let t_qrst_us = (t_q - t_en)*1e6
 meas tran vrs_end_v find v(vrs) at=149u
+* bypass resistance, VREF pin to vrs
 meas tran vrs_ld find v(vrs) at=199u
 meas tran vref_ld find v(vref) at=199u
 let r_byp_kohm = (vref_ld - vrs_ld)/0.1e-6/1e3
+* shutdown
 meas tran vrs_off_v find v(vrs) at=240u
 meas tran vref_off find v(vref) at=240u
 let i_vref_off_na = (1.2 - vref_off)/10e3*1e9

@@ -1,25 +1,24 @@
-erdlo_bias DC bench: Ib, outputs against their replica definitions, supply, start-up branch, headroom, shutdown, EN trip points
-* Run from build/run/bias/ (three levels below the project root) with
-* kit.spice there: the kit's .lib section, .temp and .param vdd of the corner.
-* Plain .op, no .ic, no nodeset: the operating point must land in the on state.
+erdlo_bias DC: Ib, outputs against their replicas, headroom, shutdown, EN trip points
+* Run from build/blocks/CORNER/, where kit.spice sets the corner, temperature and vdd (make blocks).
+* A plain .op with no .ic or nodeset, because the operating point must land in the on state unaided.
 .include kit.spice
 .include ../../../cells/erdlo_bias.spice
 
+* SOURCES
 VBAT vbat 0 {vdd}
-* EN from VBAT through 1 kOhm (the top level's enable source)
 VEN en_s 0 {vdd}
 REN en_s en 1k
-* VREF 1.2 V through 10 kOhm; FB at its regulated value through the divider's
-* 100 kOhm Thevenin resistance (FB = VREF)
 VREF vref_s 0 1.2
 RREF vref_s vref 10k
+* FB at VREF through the divider's 100 kOhm
 VFB fb_s 0 1.2
 RFB fb_s fb 100k
 
+* BLOCK
 XB vbat 0 en fb vref vbn vbp vcp vcn vqfg ena enb qrst vrs enea erdlo_bias
 
-* Replica definitions of the interface, fed by ideal sources: nominal (1 uA,
-* 0.1 uA) in the first operating point, then set to the measured Ib.
+* REPLICAS
+* ideal currents into diode replicas, nominal first, then the measured Ib
 IRN vbat rn 1u
 XRN rn rn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 IRP rp 0 1u
@@ -36,15 +35,15 @@ set num_threads=1
 save all @m.xb.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xmna.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xb.xmsl8.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xmqd.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xb.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xb.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
+* first pass, nominal replicas
 op
-* Ib: the current of branch B (through R); ib_a: branch A
 let ib = abs(@m.xb.xmpb.msky130_fd_pr__pfet_g5v0d10v5[id])
 let ib_a = abs(@m.xb.xmna.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_vcn = abs(@m.xb.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_vcp = abs(@m.xb.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_vqfg = abs(@m.xb.xmqd.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_startup = abs(@m.xb.xmsl8.msky130_fd_pr__pfet_g5v0d10v5[id])
-* supply current of the block: the replicas draw 4.1 uA from vbat in this pass
+* the replicas' own 4.1 uA taken off
 let i_total = -i(vbat) - 4.1e-6
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
@@ -54,7 +53,7 @@ let vqfg_v = v(vqfg)
 let ena_v = v(ena)
 let enb_v = v(enb)
 let qrst_v = v(qrst)
-* headroom of every current source (ss, -40 C, 2.1 V must keep >= 0.15 V)
+* headroom of each current source
 let hr_mnb = v(xb.nb1) - v(xb.nr)
 let hr_mncb = v(vbp) - v(xb.nb1)
 let hr_mpb = v(vbat) - v(xb.pb1)
@@ -69,7 +68,7 @@ let hr_mnc4 = v(vcp) - v(xb.n41)
 let hr_tail = v(xb.ct)
 let vx = v(xb.x)
 let ib_r = v(xb.nr)
-* second pass: replicas carry the measured Ib (Ib/10 for vqfg)
+* second pass, replicas at the measured Ib
 let ib10 = ib/10
 alter irn dc = $&ib
 alter irp dc = $&ib
@@ -87,7 +86,7 @@ let dvbp_mv = 1000*(op1.vbp_v - vbp_rep)
 let dvcn_mv = 1000*(op1.vcn_v - vcn_rep)
 let dvcp_mv = 1000*(op1.vcp_v - vcp_rep)
 let dvqfg_mv = 1000*(op1.vqfg_v - vqfg_rep)
-* third pass: EN low (shutdown); replicas off
+* third pass, shutdown
 alter ven dc = 0
 alter irn dc = 0
 alter irp dc = 0
@@ -104,7 +103,7 @@ let vqfg_off = v(vqfg)
 let qrst_off = v(qrst)
 let ena_off = v(ena)
 let enb_off = v(enb)
-* fourth pass: EN Schmitt trip points, EN swept up then down (DC continuation)
+* EN swept up and down for the Schmitt's trip points
 let vdd_v = v(vbat)
 let half_v = v(vbat)/2
 set vddv = $&vdd_v

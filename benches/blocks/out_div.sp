@@ -1,17 +1,16 @@
-erdlo_div block bench: ratio, resistance and FB response with the amplifier's input load
-* The corner (models, temperature, vdd) comes from kit.spice in the run folder.
-* VOUT is driven DC 1.8 V, AC 1; FB carries 0.4 pF, the error amplifier's input (estimate).
-* A reference copy of the same three units without C_ff (xref) shows the pole that C_ff cancels.
-* Prints: ratio (|FB/VOUT| at 1 Hz, 2/3 wanted), r_kohm (VOUT over its current at 1 Hz, 450
-* wanted), fb_pole_mhz (-3 dB of the bare divider into 0.4 pF), gain_max_db / gain_min_db and
-* ph_max_deg / ph_min_deg (the cell's FB/VOUT against its DC value, 1 Hz to 1 GHz).
+erdlo_div: ratio, resistance and FB response into the amplifier's input
+* Run from build/blocks/CORNER/, where kit.spice sets the corner, temperature and vdd (make blocks).
 .include kit.spice
 .include ../../../cells/erdlo_div.spice
 
+* DIVIDER
 Vout vout 0 dc 1.8 ac 1
 xdut vout fb 0 erdlo_div
+* amplifier input, estimated
 Cin  fb 0 0.4p
-* reference: the bare divider (same units, no C_ff) into the same load
+
+* BARE DIVIDER
+* the same three units without C_ff, for the pole that C_ff cancels
 Voutr voutr 0 dc 1.8 ac 1
 XRt  voutr fbr 0 sky130_fd_pr__res_high_po w=1.41 l=649.1
 XRb1 fbr  mr   0 sky130_fd_pr__res_high_po w=1.41 l=649.1
@@ -21,6 +20,7 @@ Cinr fbr  0 0.4p
 .control
 set num_threads=1
 ac dec 50 1 1g
+* response against DC, 1 Hz to 1 GHz
 let h0    = mag(v(fb)[0])
 let gdb   = db(mag(v(fb))/h0)
 let gref  = db(mag(v(fbr))/mag(v(fbr)[0]))

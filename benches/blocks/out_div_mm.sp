@@ -1,14 +1,13 @@
-erdlo_div block bench: ratio mismatch, 40 divider instances drawn at once (fixed seed)
-* kit.spice must load a mismatch section (tt_mm): SKY130 draws one mismatch sample per
-* instance, so 40 instances of erdlo_div are 40 samples of the divider in one operating point.
-* Prints: vout_mean_mv (mean of 1.2 V / ratio - 1.8 V, mV), sigma_vout_mv (its standard
-* deviation; budget 0.7 mV, hand estimate 0.50 mV), n (samples).
-* The mismatch draws happen while the deck is read: .option seed fixes them (rndseed in
-* .control alone comes too late).
+erdlo_div mismatch: 40 dividers in one operating point
+* .option seed fixes the mismatch draws, which happen while the deck is read (rndseed in .control
+* comes too late). kit.spice must load a mismatch section (tt_mm), and the kit draws one sample per
+* instance, so 40 instances are 40 samples.
 .option seed=1
+* Run from build/blocks/CORNER/, where kit.spice sets the corner, temperature and vdd (make blocks).
 .include kit.spice
 .include ../../../cells/erdlo_div.spice
 
+* DIVIDERS
 Vout vout 0 1.8
 x1 vout fb1 0 erdlo_div
 x2 vout fb2 0 erdlo_div
@@ -55,6 +54,7 @@ x40 vout fb40 0 erdlo_div
 set num_threads=1
 set rndseed=1
 op
+* VOUT error of each sample in mV
 let n = 40
 let e = vector(40)
 let k = 0

@@ -1,28 +1,24 @@
-erdlo_sink block bench: idle current and sink current on VOUT steps
-* The corner (models, temperature, vdd = VBAT) comes from kit.spice in the run folder.
-* vqfg: an ideal 2 uA source (2 Ib) into the W=100 L=0.5 diode replica (the bias block's output).
-* qrst is high (vdd) at the start and falls at 1 us (100 ns edge); enb = 0 (enabled).
-* VOUT is driven through 1 ohm: 1.8 V, then steps up by 0.2 V (5 us), 0.3 V (12 us) and 0.5 V
-* (19 us), 100 ns edges, 3 us plateaus, back to 1.8 V between; last a ramp 1.8 -> 3.6 V from 26
-* to 34 us that finds the VOUT rise at which the sink carries 20 mA (the overshoot the sink
-* allows with coupling alone, R3).
-* Prints: idle_ua (I(VOUT) averaged 3.5 to 4.5 us), ipk_02_ma, ipk_03_ma, ipk_05_ma (peak sink
-* current on each step), k_02 (gate rise over VOUT rise on the 0.2 V step), dvout_20ma_v (VOUT
-* rise at 20 mA), k_20ma (the coupling over that whole rise), idle_end_ua (I(VOUT) back at
-* 1.8 V after the steps, 24.5 to 25.5 us), dg_qrst_mv (g - vqfg after the qrst fall).
+erdlo_sink: idle current and sink current on VOUT steps
+* Run from build/blocks/CORNER/, where kit.spice sets the corner, temperature and vdd (make blocks).
 .include kit.spice
 .include ../../../cells/erdlo_sink.spice
 
+* SOURCES
+* vqfg from 2 Ib into the replica
 Iq   0 vqfg 2u
 XMr  vqfg vqfg 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* qrst falls at 1 us
 Vq   qrst 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 Venb enb  0 0
 Vena ena  0 {vdd}
+* steps of 0.2, 0.3 and 0.5 V, then a ramp to 3.6 V for the rise at 20 mA
 Vsrc src  0 pwl(0 1.8  5u 1.8  5.1u 2.0  8u 2.0  8.1u 1.8
 +                     12u 1.8 12.1u 2.1 15u 2.1 15.1u 1.8
 +                     19u 1.8 19.1u 2.3 22u 2.3 22.1u 1.8
 +                     26u 1.8 34u 3.6 34.1u 1.8)
 Rsrc src vout 1
+
+* BLOCK
 xdut vout 0 vqfg enb qrst ena erdlo_sink
 
 .control
@@ -31,6 +27,7 @@ save v(vout) v(xdut.g) v(vqfg) i(vsrc)
 tran 5n 36u
 let isnk = -i(vsrc)
 let dg = v(xdut.g) - v(vqfg)
+* idle, peaks, and the gate's coupling
 meas tran idle    avg isnk from=3.5u to=4.5u
 meas tran i02     max isnk from=5u  to=8u
 meas tran i03     max isnk from=12u to=15u
