@@ -1,108 +1,352 @@
-erdlo design review: cases held against the plan
-================================================
+erdlo design review
+===================
 
-Each case below was raised by reading the plan and the specification, and held for the plan as
-written. For each: the case in short, the run or test that answers it, and what became of it.
-The plan's own first review (findings R1 to R5) is answered in doc/review.md.
+The plan was reviewed before any circuit existed, by working concrete cases through it (findings
+R1 to R5, and cases C1 to C4). The first landing, at commit 4555cfb, was then reviewed on its
+netlists, benches and waveforms (findings D1 to D6). Every finding is one row below. The figures
+that back each row follow the table, with the run that made them.
 
-1. The sink's reset could leave it conducting
----------------------------------------------
+Severity is one of three grades:
 
-Case
-   qrst in a fixed-delay form ends while VOUT still rises (a slow VBAT ramp, or a start that
-   outlasts the delay), and the charge that the rest of the rise couples onto the sink's floating
-   gate turns the sink on: about 0.8 mA from a 1 uA idle for 0.24 V. In a power-good form that
-   releases at a low threshold (1.62 V), the last 180 mV of a recovery leaves about 55 uA in the
-   sink. Neither shows in function or startup, since VOUT still regulates.
+- serious: a binding row, or a voltage that the load's devices see, fails in the case
+- moderate: a row can pass on a wrong figure, or a bench misses the worst point
+- minor: a text or a judgement is wrong and the circuit is not
 
-What was built
-   Power-good form only; there is no delay option. erdlo_bias compares FB with VREF (4:3
-   nfet-input comparator, threshold about 1.2 % below VREF), and qrst falls only after FB has
-   stayed above that threshold for the RC timer's 4.2 to 4.4 us; it rises again within 0.2 us of
-   FB falling below it, on every loss of regulation (a load step's undershoot included), and the
-   timer restarts from zero each time.
+Findings
+--------
 
-Run
-   benches/blocks/bias_pg_tb.sp, tt, 27 C, 3.0 V (``make blocks``): threshold 0.988 x VREF
-   rising and falling; release 4.26 us after FB steps above it, 4.22 us after a re-assert;
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 23 12
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - State
+   * - R1
+     - powerup, row startup, 1 ms ramp, every corner: VOUT cannot enter the band before VBAT
+       nears 1.85 V, and timing to the first entry passes a start that overshoots through it
+     - serious
+     - t_start counts from VBAT crossing 2.1 V (ramp) or from the EN edge (restart) to the last
+       entry into 1.8 V +/- 2 % that holds to the window's end; no such entry gives no value
+     - benches/meas.py settle_time, tested on synthetic waveforms (tests/test_meas.py,
+       tests/test_post.py); powerup, row startup
+     - Fixed
+   * - R2
+     - powerup and iq, every corner: each start charges the sink's floating gate and nothing
+       discharges it, so the sink draws milliamps or stalls the start; an iq from .op is a false
+       pass
+     - serious
+     - The sink's gate is switched to vqfg while qrst is high and held there by a DC path. iq is
+       read from a transient after an EN start.
+     - powerup, ignd_ua after each start at both ramps; iq, row iq
+     - Fixed; the residue after a slow cold start is open (signoff/pending,
+       sink-after-slow-start)
+   * - R3
+     - loadstep, 20 -> 0.1 mA, ff, 120 C, 3.6 V, 0 pF: from a 1 uA idle the sink cannot reach
+       20 mA on a 100 mV overshoot, so VOUT overshoots by 0.4 to 0.6 V
+     - serious
+     - The overshoot is budgeted from the sink's law with a 250 mV target. Gain on the sink's
+       gate is the way left to meet it.
+     - loadstep, overshoot_mv and ignd_ua at every corner; benches/blocks/out_sink_step.sp
+     - Open, target missed (signoff/pending, overshoot)
+   * - R4
+     - vout_high and function at ff, 120 C, 3.6 V, no load: pass leakage was judged at
+       VG = VBAT, which the amplifier cannot reach; at its real top the device passes more
+       than the minimum load
+     - serious
+     - The pass device is sized to the slow corner's need plus 30 % and checked at the
+       amplifier's highest VG. The sink's idle raises the minimum load.
+     - benches/blocks/ea_dc.sp and out_pass.sp at ff, 120 C; dc, row load_reg
+     - Fixed
+   * - R5
+     - loadstep, 0.1 -> 20 mA, ss, -40 C, 2.1 V: VG slewing on class-A current and VOUT's
+       climb back through Cc take about 5 us against the 5 us limit
+     - serious
+     - A transient pull-down of VG is in the first cut, and the transient budget is stated at
+       ss, -40 C.
+     - loadstep at ss, -40 C, 2.1 V with 0 and 50 pF, and the pull-down's current there; row
+       recovery
+     - Recovery fixed; undershoot open (signoff/pending, undershoot)
+   * - C1
+     - A fixed-delay qrst, or a power-good release at a low threshold, lets the rest of VOUT's
+       rise couple onto the sink's gate: 0.8 mA, or 55 uA, left in the sink
+     - moderate
+     - Power-good form only. qrst falls once FB has held above 0.988 x VREF for about 4.3 us,
+       and rises again on every loss of regulation.
+     - benches/blocks/bias_pg_tb.sp; powerup and loadstep, ignd_ua
+     - Fixed
+   * - C2
+     - load_reg, line_reg and model_err_db have only a maximum, so a signed figure
+       (-0.5 mV/mA, or a model 6 dB low) passes
+     - moderate
+     - dc prints load_reg and line_reg as the spread of VOUT over the sweep divided by its
+       span. model_err_db will be the largest absolute error.
+     - tests/test_post.py on tests/cases/dc_fall and dc_rise
+     - Fixed for load_reg and line_reg; model_err_db comes with the model (signoff/pending,
+       noise_model)
+   * - C3
+     - Gain on the sink's gate would make a second loop that does not cross VG, which the
+       stability bench's break would not see
+     - minor
+     - None needed: the sink has no gain stage and is passive at VOUT. A second probe comes
+       with any gain on the sink's gate.
+     - benches/blocks/out_sink_adm.sp
+     - Closed, no change
+   * - C4
+     - ea_gain at an unstated load passes a gain that is 8 dB lower at full load
+     - moderate
+     - ea_gain measures at 0.1 mA, 20 mA and no load, and the row reads the lowest.
+     - ea_gain, row ea_gain
+     - Fixed
+   * - D1
+     - loadstep, 0.1 -> 20 mA, 100 ns edge, ss, 120 C, 3.6 V, 50 pF: VOUT peaks at 2.505 V
+       26 ns into the edge, and no printed figure reads the up step's peak
+     - serious
+     - The VG pull-down's charge is bounded, so that VG never passes the level that the load
+       has reached. loadstep prints the up step's peak.
+     - loadstep, upstep_peak_mv; project row upstep_peak <= 100 mV
+     - Open, fix being built
+   * - D2
+     - VBAT 3.6 -> 3.0 -> 3.6 V with 1 us edges at tt, 20 mA: VOUT moves by -169 / +281 mV
+       and qrst rises, and no printed figure reads it
+     - serious
+     - The pass gate is driven from VBAT at high frequency, and the phase margin is checked
+       again.
+     - benches/linestep.sp (0.6 V in 1 us, both directions, 0.1 and 20 mA), line_peak_mv and
+       line_rec_us; project rows line_step_peak <= 90 mV and line_step_recovery <= 5 us
+     - Open, fix being built
+   * - D3
+     - stability, ss, 120 C, 3.6 V, 50 pF: 0.2 mA reads 51.5 deg and 0.5 mA 53.4 deg, below
+       the printed minimum, because the bench does not run those loads
+     - moderate
+     - The bench's loads are 0.1, 0.2, 0.5, 1 and 20 mA.
+     - stability, row phase_margin
+     - Open, fix being built
+   * - D4
+     - 17 operating points of stability, psrr and ea_gain were found only by the transient
+       fallback, and stability fails at ss MOS with low res and cap, -40 C, 3.6 V
+     - moderate
+     - Each AC bench's operating point is the regulator's settled state, checked against a
+       long transient in the bench's log. The failing crossing is kept as a case.
+     - stability, psrr and ea_gain logs; the crossing as a case of signoff/erdlo.toml
+     - Open, fix being built
+   * - D5
+     - dc, tt, 27 C, 3.0 V: load_reg = 0.0032 mV/mA is judged not measured, as if a unit
+       prefix were missing
+     - minor
+     - The dc bench's entry lists load_reg and line_reg in as_printed.
+     - dc, rows load_reg and line_reg
+     - Open, fix being built
+   * - D6
+     - The error budget does not say that the kit's MOS mismatch is threshold only; erdlo_div
+       says four units; erdlo_pass quotes a 2.5 uA minimum load
+     - minor
+     - Corrected, with the other stale figures found in the cells, block benches and documents
+     - the kit's models_fet.spice; the block benches rerun at bf22117 (below)
+     - Fixed
+
+Figures
+-------
+
+Unless a line says otherwise, the figures of R1 to R5 come from the whole sign-off run
+``signoff run -j 2 signoff/erdlo.toml`` at commit 27ccee6 (SIGNOFF OPEN, every figure from the
+schematic netlists), read from the run folders' logs under build/signoff/erdlo/spec/. The cells'
+netlists are the same at 27ccee6, 4555cfb and bf22117: only comments differ.
+
+Block benches marked "at bf22117" were run as ``ngspice -b benches/blocks/NAME.sp`` in a folder
+whose kit.spice holds the corner's ``.lib`` section, ``.temp`` and ``.param vdd``, as
+``make blocks`` writes it for tt. No layout exists, so nothing here is extracted, and the noise
+bench and the model are not built.
+
+R1
+   Known answers of the settling measurement: an overshoot through the band settles at 26.4 us
+   (the last entry, not the first), a late exit at 76.4 us (71.4 us from an event at 5 us), and
+   no entry gives none. A garbled or short record, a missing column and a window outside the
+   record fail.
+
+   Run: t_start_us is 0 to 55.97 us over the 24 power-ups, worst at ss, 120 C, 1 us ramp, 0 pF.
+   With the 1 ms ramp VOUT is inside the band, and stays there, before VBAT crosses 2.1 V, so
+   that start reads 0.
+
+R2
+   The reset reaches the gate through 300 kOhm while qrst is high (power-good form only, C1),
+   and a long-channel DC path (Mr1, Mr2) holds the gate at vqfg in operation. powerup prints
+   ignd_ua over the 10 us before each load edge, after the ramp start and after the EN restart.
+   iq reads I(VBAT) 150 to 200 us after an EN start.
+
+   ignd_ua after each start, 1 us and 1 ms ramps alike:
+
+   ====== ====== ====== ======
+   Corner -40 C  27 C   120 C
+   ====== ====== ====== ======
+   tt     32.5   39.7   48.6
+   ss     27.9          41.2
+   ff     39.5          59.2
+   ====== ====== ====== ======
+
+   The sink's idle (15 to 19 uA) is part of each figure by design. One exception: at ss,
+   -40 C, 1 ms ramp, ignd_ua reads 79.1 uA (0 pF) and 89.6 uA (50 pF) after the ramp start,
+   and 27.9 uA after the EN restart, because the sink still carries 50 to 60 uA that its gate's
+   DC path is draining.
+
+   iq at tt: 39.13 uA at 2.1 V and 40.14 uA at 3.6 V (limit 50). ``signoff sim
+   signoff/erdlo.toml iq --corner tt`` at ecab641 gives the same figures.
+
+   The sink's start with and without the reset (benches/blocks/out_sink_start.sp, at
+   bf22117), idle 20 us after qrst falls: 16.4 uA (tt, 27 C, 3.0 V), 15.4 uA (ss, -40 C, 2.1 V)
+   and 18.9 uA (ff, 120 C, 3.6 V). The copy without reset reads 16.8 uA, 40.0 mA and 18.9 uA.
+   Its DC path recovers the gate except at ss, -40 C, where it is too weak.
+
+R3
+   overshoot_mv is 260 to 441 mV over the 24 corners, worst at ss, 120 C, 3.6 V, 0 pF, against
+   the plan's 250 mV target. ignd_ua after the plateaus is 27.8 to 59.2 uA, each within 0.3 uA
+   of its run's idle, so no sink is left on.
+
+   The sink's reach by coupling alone (benches/blocks/out_sink_step.sp, at bf22117):
+
+   ============================ ============ ============== ==============
+   Figure                       tt, 27 C,    ss, -40 C,     ff, 120 C,
+                                3.0 V        2.1 V          3.6 V
+   ============================ ============ ============== ==============
+   idle at 1.8 V                16.4 uA      14.8 uA        18.8 uA
+   peak on +0.2 / 0.3 / 0.5 V   0.44 / 1.05  0.86 / 2.91    0.25 / 0.55
+                                / 5.04 mA    / 10.3 mA      / 2.80 mA
+   coupling on the 0.2 V step   0.53         0.89           0.47
+   VOUT rise for 20 mA          1.32 V       0.69 V         beyond 1.8 V
+   ============================ ============ ============== ==============
+
+   The first cut, without the DC path, coupled 0.93. Mr1 and Mr2 take part of the coupling back
+   within microseconds at tt and ff, where their gates on VBAT make them strong.
+
+R4
+   benches/blocks/ea_dc.sp (amplifier, pass device and divider with an ideal 1 uA bias, at ff,
+   120 C): the amplifier's highest VG with FB held above VREF is 3.49 V at 3.6 V, where the pass
+   device carries 0.041 uA, and 1.99 V at 2.1 V (0.018 uA). Half the minimum load is 11.4 uA
+   there (divider 4.0 uA plus the sink's idle, 18.9 uA at ff, 120 C). It was about 2.6 uA with
+   the first sink.
+
+   benches/blocks/out_pass.sp at bf22117:
+
+   ===================== =============== ================= ====================
+   Figure                ss, -40 C,      ss, 120 C, 2.1 V  ff, 120 C, 3.6 V
+                         2.1 V
+   ===================== =============== ================= ====================
+   current at VG = 0.5 V 26.0 mA         28.9 mA
+   VG for 20 mA          0.577 V         0.705 V
+   at VBAT - 0.35 V                                        2.40 uA
+   at VBAT - 0.45 V                                        12.1 uA
+   ===================== =============== ================= ====================
+
+   The block bench without the sink found the real trap: at no load VG settles at 3.22 V, where
+   the output cascode has little gain left, and VOUT sits 5.3 mV high at 3.6 V (2.5 mV at
+   2.1 V). With the first sink (1 uA idle) load_reg read 0.25 mV/mA at ff, 120 C, 2.1 V in the
+   first whole sign-off run. With the sink's idle from 2 Ib, a minimum load that grows with
+   temperature, load_reg reads 0.060 mV/mA there, and vout_err 2.40 / 2.73 mV at ff, 120 C, no
+   load (1 us / 1 ms ramp).
+
+R5
+   loadstep at ss, -40 C, 2.1 V, 0 pF / 50 pF: undershoot 419.5 / 352.3 mV; recovery 0.46 and
+   1.91 us / 0.56 and 2.02 us (up, down; limit 5 us); pull-down peak (ipd, erdlo_ea's MO drain)
+   468.8 / 414.1 uA, idle 3 fA. Over all 24 corners the recovery is 0.15 to 3.09 us and the
+   undershoot 317.6 to 608.4 mV (a stretch row, 250 mV). The first cut's f2 sensor peaked at
+   13.5 to 14.7 uA and let VOUT fall by 1.2 to 1.5 V (doc/failures.md).
+
+C1
+   The case: in a fixed-delay form qrst ends while VOUT still rises (a slow VBAT ramp, or a
+   start that outlasts the delay), and the charge that the rest of the rise couples onto the
+   sink's gate turns the sink on, about 0.8 mA from a 1 uA idle for 0.24 V. In a power-good form
+   that releases at 1.62 V, the last 180 mV of a recovery leaves about 55 uA in the sink.
+   Neither shows in function or startup, since VOUT still regulates.
+
+   erdlo_bias compares FB with VREF (a 4:3 nfet-input comparator) and qrst falls only after FB
+   has stayed above the threshold for the RC timer's delay. The timer restarts from zero on
+   every loss, a load step's undershoot included.
+
+   benches/blocks/bias_pg_tb.sp at bf22117 (tt, 27 C, 3.0 V): threshold 0.988 x VREF rising and
+   0.989 x VREF falling; release 4.28 us after FB steps above it and 4.22 us after a re-assert;
    assert 0.20 us after FB steps 12 mV below it; a 150 mV overshoot of FB above VREF leaves qrst
-   low (2 uV peak). Since the release waits for FB, a slow ramp waits with it. The gate's
-   residual rise after a release is at most the coupling times the last 1.2 % of VOUT, 0.93 x
-   22 mV = 20 mV, which lifts the sink's current by about 1.5 times (weak inversion, about 54 mV
-   a factor of e at tt) for the few microseconds that the DC path (Mr1/Mr2) takes to pull the
+   low (7.6 uV peak). Since the release waits for FB, a slow ramp waits with it. The gate's
+   residual rise after a release is at most the coupling times the last 1.2 % of VOUT,
+   0.93 x 22 mV = 20 mV. That lifts the sink's current by about 1.5 times (weak inversion,
+   about 54 mV a factor of e at tt) for the few microseconds that the DC path takes to pull the
    gate back, against the 55 times of the case.
-   The whole regulator's ground current after each start at both ramps is printed by the powerup
-   bench (ignd_ua) and after each load plateau by the loadstep bench; doc/review.md (R2, R3)
-   holds those figures.
 
-Outcome
-   Fixed by design.
+C2
+   tests/test_post.py runs the dc measurement on two synthetic staircases with the same known
+   magnitudes, tests/cases/dc_fall (VOUT falling with load and with VBAT) and
+   tests/cases/dc_rise (rising). Both must read positive and equal.
 
-2. Signed regulation figures passed one-sided limits
-----------------------------------------------------
+C3
+   The only path through the sink is one device's local feedback, VOUT to Cs to the gate to the
+   drain on VOUT, a self-admittance at VOUT. It takes no signal from the amplifier.
+   benches/blocks/out_sink_adm.sp drives VOUT with an AC source and reads the admittance at idle
+   and with 1 mA flowing (the state of an overshoot). Its real part stays positive from 10 Hz
+   to 1 GHz:
 
-Case
-   load_reg, line_reg and model_err_db have only a maximum; a signed slope (VOUT falling 10 mV
-   over 0 to 20 mA reads -0.5 mV/mA) or a model 6 dB low (-6 dB) passes it.
+   ================== ============ ============ =========== ===========
+   Corner             idle, min    idle, 1 MHz  1 mA, min   1 mA, 1 MHz
+   ================== ============ ============ =========== ===========
+   tt, 27 C, 3.0 V    7.5 uS       284 uS       334 uS      12.8 mS
+   ff, 120 C, 3.6 V   8.2 uS       253 uS       317 uS      10.2 mS
+   ss, -40 C, 2.1 V   7.1 uS       326 uS
+   ================== ============ ============ =========== ===========
 
-What was built
-   benches/post.py dc prints load_reg and line_reg as the spread of VOUT over the sweep, max -
-   min, divided by the sweep's span: a magnitude, whatever the sign or shape of the curve.
+   All three rows were run at bf22117. At ss, -40 C the solve does not reach the 1 mA point,
+   because cold the gate's DC path is too weak for the operating point to follow vqfg. The
+   sink's idle gm through Cs is what damps the output at no load (doc/failures.md, light-load
+   oscillation).
 
-Test
-   tests/test_post.py runs the dc measurement on two synthetic staircases, tests/cases/dc_fall
-   (VOUT falling with load and with VBAT) and tests/cases/dc_rise (rising), with the same known
-   magnitudes; both must read positive and equal.
+C4
+   ``signoff sim signoff/erdlo.toml ea_gain --corner ss`` at ecab641 (ss, -40 C, 2.1 V): 78.2 dB
+   at 0.1 mA (VG = 1.020 V), 75.3 dB at 20 mA (VG = 0.573 V) and 78.3 dB at no load
+   (VG = 1.102 V). The row reads 75.3 dB against the 60 dB minimum, as in the sign-off run at
+   27ccee6.
 
-Outcome
-   Fixed for load_reg and line_reg. model_err_db belongs to the noise model, which is not built
-   yet: its row in signoff/pending carries the rule, the largest absolute value of the model's
-   error over the temperatures and loads of the sweep.
+D1 to D5
+   The cases were rerun from a clone of 4555cfb with ``signoff sim``, and the figures are those
+   runs'.
 
-3. A second feedback loop through the sink, not seen from VG
-------------------------------------------------------------
+   - D1: VOUT falls to 1.32 V, then peaks at 2.505 V 26 ns into the edge and stays above 1.9 V
+     for about 0.37 us (the bench's own loadstep.dat between 130 and 150 us). tt, 120 C, 3.6 V
+     peaks at 2.450 V, tt, 27 C, 3.0 V at 2.305 V, and every corner at 2.1 V at 2.00 to
+     2.03 V. overshoot_mv reads only the down step (438 mV). The VOUT-coupled pull-down of VG
+     (Cq, MS and the x6 mirror to MO) fires on the slope and takes VG to its full-load level in
+     nanoseconds while the load edge has reached only 3 to 5 mA. The surplus pass current
+     charges VOUT, the sink fires on that overshoot (9.4 mA) and pulls VOUT to 1.53 V, and that
+     fires the pull-down again.
+   - D2: the dc bench's own line steps at tt, 27 C, 20 mA take VOUT to 1.669 V (VBAT 3.0 ->
+     2.1 V in 2 us), and later 0.3 V steps in 2 us reach 1.783 to 1.849 V. With 10 us edges
+     the 3.6 -> 3.0 -> 3.6 V step gives +/-13.5 mV. benches/post.py reads each plateau's last
+     2 us only. The cause is a slew limit at VG, not the small-signal loop: above the Cb
+     doublet the loop sees VOUT at 0.13 times, and the amplifier's few microamperes into the
+     pass gate (about 5 pF) set how fast VG can follow VBAT.
+   - D3: at ss, 120 C, 3.6 V, 50 pF pm_deg prints 56.9 at 0.1 mA. At ss, -40 C, 3.6 V, 0.2 mA
+     reads 51.0 against the printed 51.6.
+   - D4: signoff notes at each such point that a node may float or be unsettled. At ss
+     transistors with low res and cap, 3.6 V, -40 C the stability bench stops with "timestep
+     too small".
+   - D5: the case is ``signoff sim signoff/erdlo.toml dc --corner tt --at vdd=3.0 --at temp=27
+     --samples 0``. Better regulation will reach the same judgement at every point.
 
-Case
-   The plan gave the sink's gate gain (a common-gate boost, or drive from the amplifier's
-   folding node). Either makes a loop that does not cross VG, so the stability bench's break
-   there would not see its margin, and the bench sees the sink only at its idle current.
+D6
+   The kit's MOS mismatch was read in
+   ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice``, in the subcircuits sky130_fd_pr__nfet_g5v0d10v5 and
+   sky130_fd_pr__pfet_g5v0d10v5. The only mismatch draw is the one in delvto (a threshold
+   shift), and the lines that would draw deltox and mulu0 are commented out. doc/error-budget.md
+   now says so.
 
-What was built
-   erdlo_sink has no gain stage: its gate is driven only by Cs from VOUT and held at vqfg's DC
-   level by the pseudo-resistor and a long-channel DC path (Mr1/Mr2). The only path through it is one device's local feedback, VOUT
-   to Cs to the gate to the drain on VOUT: a self-admittance at VOUT. It takes no signal from the
-   amplifier.
+   Other figures found stale and corrected in the same pass:
 
-Run
-   benches/blocks/out_sink_adm.sp drives VOUT with an AC source and reads the sink's admittance
-   at idle and with 1 mA flowing (the state of an overshoot): its real part stays positive from
-   10 Hz to 1 GHz, at least 7.5 uS at idle (16.4 uA) and 334 uS at 1 mA, 284 uS and 12.8 mS at
-   1 MHz (tt, 27 C); 8.2 uS and 317 uS, 253 uS and 10.2 mS at 1 MHz (ff, 120 C); at ss, -40 C
-   7.1 uS at idle, where the solve does not reach the 1 mA point. The sink is passive at VOUT;
-   what it adds to the regulator's loop lies in the plant that the stability bench sees from
-   VG, and a second probe has no loop to break. Its idle gm through Cs is what damps the output
-   at no load (doc/failures.md, light-load oscillation).
-
-Outcome
-   Wrong for this design. Should the sink's gate ever get gain (the overshoot target of R3 is not
-   met by coupling alone), the second loop-gain probe at the sink's gate drive comes with it.
-
-4. The amplifier's gain had no stated load
-------------------------------------------
-
-Case
-   "At its regulator operating point" names no load; near 20 mA the amplifier's output sits
-   close to its floor, where its NMOS cascode loses output resistance, and a bench at no load
-   would pass a gain that is 8 dB lower at full load.
-
-What was built
-   benches/ea_gain.sp measures the gain in the closed regulator at 0.1 mA, 20 mA and no load
-   and prints each; the row reads the lowest.
-
-Run
-   signoff sim signoff/erdlo.toml ea_gain --corner ss (ss, -40 C, 2.1 V): 78.2 dB at 0.1 mA
-   (VG = 1.025 V), 75.3 dB at 20 mA (VG = 0.573 V), 78.2 dB at no load (VG = 1.158 V); the figure
-   is 75.3 dB against the 60 dB minimum.
-
-Outcome
-   Fixed.
+   - The EN Schmitt's trip points are quoted from a 2 ms transient triangle on erdlo_bias at
+     tt, 27 C, 3.0 V (0.64 x VBAT rising, 0.33 x VBAT falling, at bf22117). bias_tb's DC
+     sweeps print the two in reverse (en_up_rel 0.33, en_dn_rel 0.61), so they are not quoted.
+   - The divider's 40-sample mismatch run (benches/blocks/out_div_mm.sp, tt_mm, at bf22117)
+     gives sigma 0.38 mV at VOUT and a mean of 0.04 mV, against the hand estimate of 0.50 mV.
+     Under ``make blocks`` the deck gets tt without mismatch and prints a sigma of zero.
+   - The sink's shutdown empties 50 pF to 10 % in 3.1 us (tt), 5.4 us (ss, -40 C, 2.1 V) and
+     3.3 us (ff, 120 C, 3.6 V), and its gate dips to -493, -360 and -446 mV
+     (benches/blocks/out_sink_off.sp, at bf22117). The text that quoted 3.3 to 9.5 us and
+     -11 mV described the first cut.
