@@ -1,31 +1,39 @@
 # erdlo output error budget (untrimmed)
 
-The output is VOUT = VREF x (1 + R_top/R_bot) + errors, 1.8 V from VREF = 1.2 V with
+The output is VOUT = VREF x (1 + R_top/R_bot) plus its errors, 1.8 V from VREF = 1.2 V with
 R_top:R_bot = 1:2. The limit is 1.8 V +/- 36 mV at the mismatch mean plus or minus three sigma,
-over process, temperature (-40 to 120 C), input (2.1 to 3.6 V) and load (0 to 20 mA), the
-reference's own error aside (the benches drive VREF with an exact 1.2 V through 10 kOhm).
+over process, temperature, input and load, the reference's own error aside (the benches drive
+VREF with an exact 1.2 V through 10 kOhm).
 
-This budget was written before the circuit and sets its matching sizes; each sizing comment in
-cells/ points to its line here (budget line N). The coefficients are the kit's, read from the
-combined models under `$PDK_ROOT/sky130A/libs.tech/combined/continuous/` (parameter names in
-`code`). Simulated figures that check a line name the bench and corner that made them; a line
-without one has not been checked by simulation yet (the mismatch run of the dc bench, 30 samples,
-checks the random total as a whole).
+We wrote this budget before the circuit, and it sets the matching sizes. The random part is
+root-sum-square and the systematic part is added linearly. The dc bench's 30-sample mismatch run
+at each corner and end of the input and temperature ranges checks the whole (rows vout_low and
+vout_high). A line with no simulated figure beside it has not been checked on its own.
 
-## Coefficients used
+## Kit coefficients
 
-| Quantity | Kit parameter | Value | Meaning |
+The coefficients are the kit's, read from the combined models under
+`$PDK_ROOT/sky130A/libs.tech/combined/continuous/`.
+
+| Quantity | Kit parameter | Value | Use |
 |---|---|---|---|
-| nfet_g5v0d10v5 Vth mismatch | `sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5` | 8.2e-3 V um | sigma(dVth) of one device = 8.2 mV / sqrt(W L mult); a pair's difference 11.6 mV / sqrt(W L) |
-| pfet_g5v0d10v5 Vth mismatch | `sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5` | 12e-3 V um | one device 12 mV / sqrt(W L); a pair 17 mV / sqrt(W L) |
-| res_high_po body mismatch | `sw_mm_sky130_fd_pr__res_high_po` | 2.06e-2 | sigma(dR/R) of a body = 2.06 % / sqrt(W L mult) (um) |
-| res_high_po head mismatch | `sw_mm_sky130_fd_pr__res_generic_po_head` | 6.3e-2 | sigma(dR/R) of the head resistance = 6.3 % / sqrt(W) |
-| res_high_po head resistance | `rhead_ps` in `sky130_fd_pr__res_high_po` | 345.8 ohm um | both heads of a unit: 345.8 / (W + 0.156) ohm |
-| res_high_po sheet | `sw_sky130_fd_pr__res_high_po_rs` | 325 ohm/sq (370 at res high) | the body: 325 (L + 0.247) / W |
-| res_high_po temperature coefficient | `tc1sky130_fd_pr__res_generic_pobody`, `tc2...` | 0.514e-3 /K, 1.22e-6 /K2 | the same for every unit: cancels in the ratio |
+| nfet_g5v0d10v5 Vth mismatch | `sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5` | 8.2 mV um | one device 8.2 mV / sqrt(W L mult), a pair 11.6 mV / sqrt(W L) |
+| pfet_g5v0d10v5 Vth mismatch | `sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5` | 12 mV um | one device 12 mV / sqrt(W L), a pair 17 mV / sqrt(W L) |
+| res_high_po body mismatch | `sw_mm_sky130_fd_pr__res_high_po` | 2.06 % um | sigma(dR/R) of a body, 2.06 % / sqrt(W L mult) |
+| res_high_po head mismatch | `sw_mm_sky130_fd_pr__res_generic_po_head` | 6.3 % | 6.3 % / sqrt(W) of the head resistance |
+| res_high_po head resistance | `rhead_ps` in `sky130_fd_pr__res_high_po` | 345.8 ohm um | both heads of a unit, 345.8 / (W + 0.156) ohm |
+| res_high_po sheet | `sw_sky130_fd_pr__res_high_po_rs` | 325 ohm/sq (370 at res high) | body 325 (L + 0.247) / W |
+| res_high_po temperature coefficient | `tc1sky130_fd_pr__res_generic_pobody`, `tc2...` | 0.514e-3 /K, 1.22e-6 /K2 | the same for every unit, so it cancels in the ratio |
 
-The kit draws one mismatch sample per instance, scaled by 1/sqrt(W L mult); a matched device drawn
-as n units is n instances, and its sigma falls by sqrt(n) as the area grows n times.
+The kit draws one mismatch sample per instance, scaled by 1/sqrt(W L mult). A matched device
+drawn as n units is n instances, and its sigma falls by sqrt(n) as its area grows n times.
+
+Note that the kit's MOS mismatch is a threshold shift only. In `models_fet.spice` the
+subcircuits `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` draw mismatch in
+`delvto` alone, and the lines that would draw `deltox` and `mulu0` are commented out. There is no
+current-factor term. Its share grows with gate overdrive, so for the strong-inversion folded
+sources (line 2) and the mirror (line 3) the sigma of a mismatch run is a lower bound, and the
+lines below count threshold mismatch only.
 
 ## Random part (one sigma at VOUT)
 
@@ -34,45 +42,54 @@ The amplifier's input-referred offset reaches VOUT multiplied by 1/beta = 1.5.
 | Line | Term | Formula | Sizes | Input-referred | At VOUT | Allocation |
 |---|---|---|---|---|---|---|
 | 1 | Input pair Vth | 11.6 mV um / sqrt(W L a side) | 2 units a side of W = 20, L = 6 (240 um2 a side) | 0.75 mV | 1.12 mV | 1.2 mV |
-| 2 | PMOS folded sources | 17 mV um / sqrt(W L a side) x gm_p/gm_in | 5 units a side of W = 4, L = 8 (160 um2); gm_p/gm_in = 0.6 | 1.34 x 0.6 = 0.80 mV | 1.20 mV | 1.2 mV |
-| 3 | NMOS cascode mirror | 11.6 mV um / sqrt(W L) x gm_n/gm_in | W = 10, L = 8 (80 um2); gm_n/gm_in = 0.40 | 1.30 x 0.40 = 0.52 mV | 0.78 mV | 0.9 mV |
-| 4 | Divider ratio | (1/3) sqrt(s_top^2 + s_bot^2) x 1.8 V, s_bot = s_unit / sqrt(2) | units of W = 1.41, L = 649 (see below) | | 0.50 mV | 0.7 mV |
+| 2 | PMOS folded sources | 17 mV um / sqrt(W L a side) x gm_p/gm_in | 5 units a side of W = 4, L = 8 (160 um2), gm_p/gm_in = 0.6 | 1.34 x 0.6 = 0.80 mV | 1.20 mV | 1.2 mV |
+| 3 | NMOS cascode mirror | 11.6 mV um / sqrt(W L) x gm_n/gm_in | W = 10, L = 8 (80 um2), gm_n/gm_in = 0.40 | 1.30 x 0.40 = 0.52 mV | 0.78 mV | 0.9 mV |
+| 4 | Divider ratio | (1/3) sqrt(s_top^2 + s_bot^2) x 1.8 V, s_bot = s_unit / sqrt(2) | units of W = 1.41, L = 649.1 | | 0.50 mV | 0.7 mV |
 | | Random total | root sum of squares | | | 1.89 mV | 2.1 mV |
 | | Three sigma | | | | 5.7 mV | 6.3 mV |
 
-The gm ratios of lines 2 and 3 are the amplifier's operating point at tt, 27 C (gm_in = 45 uS at
-3 uA a side, moderate inversion; the folded sources at 5 uA in strong inversion, gm/ID = 5.5; the
-mirror at 2 uA, gm/ID = 9), as printed by the amplifier's block bench (benches/blocks/ea_*.sp, tt).
-At ss, -40 C the input pair's gm/ID rises (19 against 15), so lines 2 and 3 shrink there. Line 3
-first had W = 6, L = 10 (60 um2, 0.79 mV); that mirror sat in triode (doc/failures.md), and
-W = 10, L = 8 (80 um2) took its place at the same share of the budget.
+The gm ratios of lines 2 and 3 are the amplifier's operating point at tt, 27 C, as its block
+benches (benches/blocks/ea_*.sp) print it. The input pair runs at 3 uA a side in moderate
+inversion (gm_in = 45 uS), the folded sources at 5 uA in strong inversion (gm/ID = 5.5), and the
+mirror at 2 uA (gm/ID = 9). At ss, -40 C the input pair's gm/ID rises (19 against 15), so lines
+2 and 3 shrink there.
 
-Line 4 in full: a unit is one res_high_po of W = 1.41 um and L = 649 um, 150 kOhm at 325 ohm/sq.
-Body: s = 2.06 % / sqrt(1.41 x 649) = 0.068 %. Heads: 345.8 / 1.57 = 220 ohm with 6.3 % /
-sqrt(1.41) = 5.3 %, 11.7 ohm of 150 kOhm, 0.008 %: negligible. s_unit = 0.068 %; top = 1 unit,
-bottom = 2 units in series (s_bot = 0.048 %): (1/3) x sqrt(0.068^2 + 0.048^2) % x 1.8 V = 0.50 mV.
-Width sets the heads' share and the lithography; length then sets 150 kOhm and the area.
+Line 4 in full: a unit is one res_high_po of W = 1.41 um and L = 649.1 um, 150 kOhm at
+325 ohm/sq. The body gives s = 2.06 % / sqrt(1.41 x 649) = 0.068 %. The heads are
+345.8 / 1.57 = 220 ohm with 6.3 % / sqrt(1.41) = 5.3 %, which is 11.7 ohm of 150 kOhm, 0.008 %,
+and negligible. With one unit on top and two in series below (s_bot = 0.048 %),
+(1/3) x sqrt(0.068^2 + 0.048^2) % x 1.8 V = 0.50 mV. Width sets the heads' share and the
+lithography, and length then sets 150 kOhm and the area.
+
+| Check | Run | Figure | Budget |
+|---|---|---|---|
+| Divider alone, 40 samples | benches/blocks/out_div_mm.sp, tt_mm, 27 C, at bf22117 | sigma 0.38 mV, mean 0.04 mV | 0.50 mV (line 4) |
+| Whole regulator, 40 samples | `signoff sim` at tt from a clone of 4555cfb, in the review of the first landing | sigma 2.15 mV | 1.89 mV (random total) |
+
+The whole regulator's sigma lies above both the random total and its 2.1 mV allocation, and it
+counts threshold mismatch alone, so the real spread is larger still. Three sigma of it is 6.5 mV,
+inside the whole budget below.
 
 ## Systematic part (worst case, added linearly)
 
 | Line | Term | How it arises | What bounds it | Allocation |
 |---|---|---|---|---|
-| 5 | Folded-cascode systematic offset | the two folded branches carry 5 - 3 = 2 uA each only if the sources, tail and mirror ratios are exact; the output side's cascode sees OUT at VG, not at the diode's voltage | equal units (sources, tail from the same replica units), wide-swing cascodes on both sides, gain >= 66 dB so that the output-resistance imbalance refers to the input divided by the gain | 3 mV |
-| 6 | Load, 0 to 20 mA | VG moves about 0.7 V; with loop gain A_loop the output moves 0.7 V / (A_ea) x 1.5 | A_ea >= 66 dB (2000) at ss, -40 C: 0.5 mV | 1 mV |
-| 7 | Line, 2.1 to 3.6 V | the amplifier's output is referred to VBAT through its PMOS sources and cascodes; the residual moves VG - VBAT | output stage referred to VBAT, gain | 1.5 mV |
-| 8 | Divider temperature and voltage coefficient | a ratio of identical units at the same body bias: the coefficients cancel to their mismatch | identical units, same width, same substrate, dummies at both ends | 1 mV |
-| 9 | Leakage at 120 C | the pass device's off-current at the amplifier's highest VG, and junction leakage, must flow into the minimum load (divider 4 uA, sink idle) | pass sized to the slow corner's need plus 30 % and no larger (R4) | 2 mV |
+| 5 | Folded-cascode systematic offset | the two folded branches carry 5 - 3 = 2 uA each only if the sources, tail and mirror ratios are exact, and the output side's cascode sees OUT at VG, not at the diode's voltage | equal units (sources and tail from the same replica units), wide-swing cascodes on both sides, gain of at least 66 dB so that the output-resistance imbalance is divided by the gain | 3 mV |
+| 6 | Load, 0 to 20 mA | VG moves about 0.7 V, and the output moves 0.7 V / A_ea x 1.5 | A_ea of 66 dB (2000) at ss, -40 C gives 0.5 mV | 1 mV |
+| 7 | Line, 2.1 to 3.6 V | the amplifier's output is referred to VBAT through its PMOS sources and cascodes, and the residual moves VG - VBAT | output stage referred to VBAT, gain | 1.5 mV |
+| 8 | Divider temperature and voltage coefficient | a ratio of identical units at the same body bias, so the coefficients cancel to their mismatch | identical units of one width on one substrate, dummies at both ends | 1 mV |
+| 9 | Leakage at 120 C | the pass device's off-current at the amplifier's highest VG, and junction leakage, must flow into the minimum load | pass device sized to the slow corner's need plus 30 % and no larger; a minimum load of about 20 uA (divider 4 uA plus the sink's idle of 15 to 19 uA) | 2 mV |
 | | Systematic total | | | 8.5 mV |
 
 ## Whole
 
-Three sigma of the random part plus the systematic part: 5.7 + 8.5 = 14.2 mV against the 36 mV
-limit, which leaves room for the first cut's misses. The dc bench's 30-sample mismatch run at
-each corner and end of the input and temperature ranges is the check of the whole (rows vout_low
-and vout_high).
+Three sigma of the random part plus the systematic part is 5.7 + 8.5 = 14.2 mV against the
+36 mV limit, which leaves room for the first cut's misses and for the current-factor mismatch
+that the kit does not model.
 
-## Noise (sets the input pair's length)
+## Noise
 
-The amplifier's input-referred noise is budgeted at 150 nV/rtHz at 10 kHz. Flicker noise of the
-input pair falls as 1/(W L): L = 6 um (240 um2 a side) was chosen for it. No noise simulation has
-been run yet: the noise bench and the model are not built (signoff/pending).
+The input pair's length is set by noise rather than by offset. The amplifier's input-referred
+noise is budgeted at 150 nV/rtHz at 10 kHz, and flicker noise of the pair falls as 1/(W L), so
+L = 6 um (240 um2 a side) was chosen for it. No noise simulation has been run yet, because the
+noise bench and the model are not built (signoff/pending).
