@@ -111,6 +111,7 @@ XMBN enb ena VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58
 XMCT ct vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * input units W = 8, L = 2 in weak inversion, four on FB and three on VREF
 * The 4:3 ratio puts the trip n UT ln(4/3) below VREF, about 1.2 % at tt, 27 C and PTAT.
+* pair sigma 1.6 mV, small against the 14 mV threshold
 XMCF1 nd FB ct VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCF2 nd FB ct VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMCF3 nd FB ct VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

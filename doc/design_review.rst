@@ -268,7 +268,9 @@ C1
    benches/blocks/bias_pg_tb.sp at bf22117 (tt, 27 C, 3.0 V): threshold 0.988 x VREF rising and
    0.989 x VREF falling; release 4.28 us after FB steps above it and 4.22 us after a re-assert;
    assert 0.20 us after FB steps 12 mV below it; a 150 mV overshoot of FB above VREF leaves qrst
-   low (7.6 uV peak). Since the release waits for FB, a slow ramp waits with it. The gate's
+   low (7.6 uV peak). An earlier run of the same bench, before the first landing, gave a
+   release of 4.2 to 4.4 us over the three corners and a PTAT threshold, 0.9 % below VREF at
+   -40 C and 1.6 % at 120 C. Since the release waits for FB, a slow ramp waits with it. The gate's
    residual rise after a release is at most the coupling times the last 1.2 % of VOUT,
    0.93 x 22 mV = 20 mV. That lifts the sink's current by about 1.5 times (weak inversion,
    about 54 mV a factor of e at tt) for the few microseconds that the DC path takes to pull the

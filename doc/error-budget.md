@@ -59,7 +59,9 @@ Line 4 in full: a unit is one res_high_po of W = 1.41 um and L = 649.1 um, 150 k
 345.8 / 1.57 = 220 ohm with 6.3 % / sqrt(1.41) = 5.3 %, which is 11.7 ohm of 150 kOhm, 0.008 %,
 and negligible. With one unit on top and two in series below (s_bot = 0.048 %),
 (1/3) x sqrt(0.068^2 + 0.048^2) % x 1.8 V = 0.50 mV. Width sets the heads' share and the
-lithography, and length then sets 150 kOhm and the area.
+lithography, and length then sets 150 kOhm and the area. benches/blocks/out_div.sp at tt, 27 C
+(at bf22117) reads a ratio of 0.666667 and 449.3 kOhm in all (4.0 uA at 1.8 V). The body's tc1,
+referred to tnom = 30 C, gives the -0.15 % from 450 kOhm.
 
 | Check | Run | Figure | Budget |
 |---|---|---|---|
