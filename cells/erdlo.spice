@@ -6,7 +6,7 @@
 
 * BIAS
 xbias VBAT VSS EN fb_b vref_b vbn vbp vcp vcn vqfg ena enb qrst vrs enea erdlo_bias
-* wire loads, bias lines of about 150 um
+* bias line wire loads
 Cw_vbn  vbn  VSS 15f
 Cw_vbp  vbp  VBAT 15f
 Cw_vcp  vcp  VBAT 15f
@@ -16,25 +16,25 @@ Cw_ena  ena  VSS 10f
 Cw_enb  enb  VSS 10f
 Cw_enea enea VSS 10f
 Cw_qrst qrst VSS 10f
-* FB and VREF to the power-good comparator
+* FB and VREF straps
 Rw_fbb  fb   fb_b   5
 Rw_refb VREF vref_b 5
 Cw_fbb  fb_b VSS 10f
 
 * ERROR AMPLIFIER
 xea VBAT VSS vref_a fb_a VGA vout_s vbn vbp vcp vcn enea erdlo_ea
-* wire loads, vrs and FB to the input pair, OUT to the pass array
+* amplifier wire loads
 Rw_refa vrs vref_a 5
 Cw_refa vref_a VSS 10f
 Rw_fba  fb   fb_a   5
 Cw_fba  fb_a VSS 10f
 Cw_vga  VGA  VSS 30f
-* Cc's strap to the VOUT pin
+* Cc strap to VOUT
 Rw_cc   VOUT vout_s 2
 
 * PASS DEVICE
 xpass vbat_p vg_p vout_p erdlo_pass
-* wire loads, gate strap along the array, source and drain straps
+* gate, source and drain straps
 Rw_vg   VGB    vg_p   30
 Cw_vg   vg_p   VSS    200f
 Rw_src  VBAT   vbat_p 0.1
@@ -42,16 +42,16 @@ Rw_drn  vout_p VOUT   0.1
 Cw_drn  vout_p VSS    150f
 
 * DIVIDER
-* The divider senses at the VOUT pin (Kelvin).
+* Kelvin sense at VOUT
 xdiv vout_d fb VSS erdlo_div
-* wire loads, sense line and FB node
+* sense line and FB
 Rw_sense VOUT vout_d 5
 Cw_sense vout_d VSS 20f
 Cw_fb    fb     VSS 20f
 
 * SINK
 xsink vout_k VSS vqfg enb qrst ena erdlo_sink
-* wire loads, drain strap
+* drain strap
 Rw_sink VOUT vout_k 0.5
 Cw_sink vout_k VSS 30f
 

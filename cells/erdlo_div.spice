@@ -1,20 +1,21 @@
 .subckt erdlo_div VOUT FB VSS
 
 * RATIO UNITS
-* one 150 kOhm unit on top, two below, so the ratio is set by unit count alone
-* Every unit has the same width, length and orientation (r0, the lumped head at the upper end).
+* 150 kOhm units, one on top
+* The ratio is set by unit count alone, so every unit has the same width, length and orientation
+* (r0, with the lumped head at the upper end).
 XRt  VOUT FB   VSS sky130_fd_pr__res_high_po w=1.41 l=649.1
 XRb1 FB   rmid VSS sky130_fd_pr__res_high_po w=1.41 l=649.1
 XRb2 rmid VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=649.1
 
 * DUMMIES
-* drawn D B1 T B2 D, dummy terminals on VSS
+* drawn D B1 T B2 D
 XRd1 VSS  VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=649.1
 XRd2 VSS  VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=649.1
 
 * FEED-FORWARD CAPACITOR
-* 1.0 pF: R_top x C_ff = R_bot x C_FB cancels the FB pole (C_FB about 0.5 pF)
-* The top plate (c0) is on FB, so the bottom plate's substrate capacitance sits on VOUT.
+* 1.0 pF, cancels the FB pole
+* top plate on FB
 XCff FB   VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * LAG CAPACITOR

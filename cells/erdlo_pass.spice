@@ -1,7 +1,7 @@
 .subckt erdlo_pass VBAT VG VOUT
 
 * PASS DEVICE
-* 20 mA at VSD = 0.3 V with VG = 0.5 V at ss, -40 C, plus 30 %
+* slow-corner need plus 30 %
 * No larger: at the amplifier's highest VG (ff, 120 C, 3.6 V) its current must stay below half the
 * minimum load, which is the divider's 4 uA plus the sink's idle of 15 to 19 uA.
 * Three equal instances, because the kit's widest model bin ends at 1010 um of total width.

@@ -1,21 +1,20 @@
 .subckt erdlo_sink VOUT VSS vqfg enb qrst ena
 
 * SINK DEVICE
-* four 100 um fingers, each a copy of the vqfg replica in erdlo_bias
-* L = 0.5 um for the most current per volt of gate rise
-* The idle of 15 to 19 uA is intended: it is the regulator's minimum load, and its gm through Cs
+* four replica fingers, L = 0.5
+* The idle of 15 to 19 uA is intended. It is the regulator's minimum load, and its gm through Cs
 * damps the output pole at no load.
 XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=4 ad=58 as=58 pd=401.16 ps=401.16
 
 * COUPLING CAPACITOR
-* 5 pF, about 9x the sink's gate capacitance at 20 mA
-* The top plate (c0) is on g, so the bottom plate's substrate capacitance sits on VOUT.
+* 5 pF, 9x the gate
+* top plate on g
 XCs   g    VOUT sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * PSEUDO-RESISTOR
-* back-to-back nfet diodes, vqfg to g
+* back-to-back nfet diodes
 * nfets, because a pfet's p+/n-well diode would clamp g on a 1.2 V rise
-* L = 0.5 with the drain between two fingers: most restoring current per unit of junction leakage on g
+* shared drain, least leakage on g
 XMa   g    g    pm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb   vqfg vqfg pm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -23,19 +22,19 @@ XMb   vqfg vqfg pm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=2 ad=0.29 as=
 * The reset reaches g through Rs = 300 kOhm (Cs x Rs = 1.5 us), so that g still follows VOUT at
 * the loop's crossing while qrst is high. A direct switch took the sink's damping away.
 XRs   g    gs   VSS sky130_fd_pr__res_high_po w=0.35 l=300
-* minimum width, least leakage and charge injection
+* minimum width, least leakage
 XMsw  gs   qrst vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DC PATH
 * The pseudo-resistor passes only femtoamperes near zero bias, so Mr1 and Mr2 hold g at vqfg after
 * qrst falls. Their gates are on ena rather than VOUT, because VOUT is below their threshold after
 * a slow VBAT ramp at ss, -40 C.
-* minimum width at the longest binned L, two in series
+* minimum width, longest L
 XMr1  g    ena  rm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMr2  rm   ena  vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SHUTDOWN PULL-DOWN
-* W/L = 1/4, slow enough that Cs does not drag g far below VSS
+* weak pull-down, W/L = 1/4
 XMpd  VOUT enb  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends erdlo_sink
