@@ -26,8 +26,9 @@ Findings
      - Test or run
      - State
    * - R1
-     - powerup, row startup, 1 ms ramp, every corner: VOUT cannot enter the band before VBAT
-       nears 1.85 V, and timing to the first entry passes a start that overshoots through it
+     - powerup, row startup, 1 ms ramp, every corner: EN follows VBAT, so VOUT cannot enter the
+       band until 0.5 to 0.9 ms into the ramp, against the 100 us limit; timing to the first
+       entry would also pass a start that overshoots through the band
      - serious
      - t_start counts from VBAT crossing 2.1 V (ramp) or from the EN edge (restart) to the last
        entry into 1.8 V +/- 2 % that holds to the window's end; no such entry gives no value
@@ -154,7 +155,8 @@ Figures
 Unless a line says otherwise, the figures of R1 to R5 come from the whole sign-off run
 ``signoff run -j 2 signoff/erdlo.toml`` at commit 27ccee6 (SIGNOFF OPEN, every figure from the
 schematic netlists), read from the run folders' logs under build/signoff/erdlo/spec/. The cells'
-netlists are the same at 27ccee6, 4555cfb and bf22117: only comments differ.
+netlists are the same at 27ccee6, 4555cfb, bf22117 and every later commit of this table, and
+only their comments differ.
 
 Block benches marked "at bf22117" were run as ``ngspice -b benches/blocks/NAME.sp`` in a folder
 whose kit.spice holds the corner's ``.lib`` section, ``.temp`` and ``.param vdd``, as
@@ -218,8 +220,10 @@ R3
    VOUT rise for 20 mA          1.32 V       0.69 V         beyond 1.8 V
    ============================ ============ ============== ==============
 
-   The first cut, without the DC path, coupled 0.93. Mr1 and Mr2 take part of the coupling back
-   within microseconds at tt and ff, where their gates on VBAT make them strong.
+   The first cut, without the DC path, coupled 0.93, so the gate rises of 0.76 to 1.12 V that
+   20 mA needs (doc/failures.md) meant 0.8 to 1.2 V of VOUT rise. Mr1 and Mr2 now take part of
+   the coupling back within microseconds at tt and ff, where their gates on VBAT make them
+   strong.
 
 R4
    benches/blocks/ea_dc.sp (amplifier, pass device and divider with an ideal 1 uA bias, at ff,
@@ -335,16 +339,18 @@ D1 to D5
 
 D6
    The kit's MOS mismatch was read in
-   ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice``, in the subcircuits sky130_fd_pr__nfet_g5v0d10v5 and
-   sky130_fd_pr__pfet_g5v0d10v5. The only mismatch draw is the one in delvto (a threshold
-   shift), and the lines that would draw deltox and mulu0 are commented out. doc/error-budget.md
-   now says so.
+   ``$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice``, in the subcircuits
+   sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. The only mismatch draw is
+   the one in delvto (a threshold shift), and the lines that would draw deltox and mulu0 are
+   commented out. doc/error-budget.md now says so.
 
    Other figures found stale and corrected in the same pass:
 
-   - The EN Schmitt's trip points are quoted from a 2 ms transient triangle on erdlo_bias at
-     tt, 27 C, 3.0 V (0.64 x VBAT rising, 0.33 x VBAT falling, at bf22117). bias_tb's DC
-     sweeps print the two in reverse (en_up_rel 0.33, en_dn_rel 0.61), so they are not quoted.
+   - The EN Schmitt's trip points are quoted from a new block bench, a 2 ms triangle on EN
+     (benches/blocks/bias_en_tb.sp, at 816e1c4): 0.639 / 0.333 x VBAT rising / falling at tt,
+     27 C, 3.0 V, 0.642 / 0.306 at ss, -40 C, 2.1 V and 0.615 / 0.354 at ff, 120 C, 3.6 V.
+     bias_tb's DC sweeps print the two in reverse (en_up_rel 0.33, en_dn_rel 0.61 at tt), so
+     its EN figures are not quoted.
    - The divider's 40-sample mismatch run (benches/blocks/out_div_mm.sp, tt_mm, at bf22117)
      gives sigma 0.38 mV at VOUT and a mean of 0.04 mV, against the hand estimate of 0.50 mV.
      Under ``make blocks`` the deck gets tt without mismatch and prints a sigma of zero.

@@ -49,7 +49,7 @@ The amplifier's input-referred offset reaches VOUT multiplied by 1/beta = 1.5.
 | | Three sigma | | | | 5.7 mV | 6.3 mV |
 
 The gm ratios of lines 2 and 3 are the amplifier's operating point at tt, 27 C, as its block
-benches (benches/blocks/ea_*.sp) print it. The input pair runs at 3 uA a side in moderate
+benches (benches/blocks/ea_*.sp) printed it before the first landing. The input pair runs at 3 uA a side in moderate
 inversion (gm_in = 45 uS), the folded sources at 5 uA in strong inversion (gm/ID = 5.5), and the
 mirror at 2 uA (gm/ID = 9). At ss, -40 C the input pair's gm/ID rises (19 against 15), so lines
 2 and 3 shrink there.
