@@ -155,8 +155,8 @@ Figures
 Unless a line says otherwise, the figures of R1 to R5 come from the whole sign-off run
 ``signoff run -j 2 signoff/erdlo.toml`` at commit 27ccee6 (SIGNOFF OPEN, every figure from the
 schematic netlists), read from the run folders' logs under build/signoff/erdlo/spec/. The cells'
-netlists are the same at 27ccee6, 4555cfb, bf22117 and every later commit of this table, and
-only their comments differ.
+netlists are the same at 27ccee6, 4555cfb and bf22117 and at this document's commit, and only
+their comments differ.
 
 Block benches marked "at bf22117" were run as ``ngspice -b benches/blocks/NAME.sp`` in a folder
 whose kit.spice holds the corner's ``.lib`` section, ``.temp`` and ``.param vdd``, as

@@ -6,7 +6,8 @@ the run was made on the cells as they stood before the first landing (27ccee6).
 
 ## Pass device sized at the slow corner, then split for the model bins
 We sized the pass device for 20 mA at VSD = 0.3 V (VBAT = 2.1 V, VOUT = 1.8 V) with VG = 0.5 V at
-ss. benches/blocks/out_pass.sp gave 9.90 uA/um at -40 C against 10.98 uA/um at 120 C, so the cold
+ss. benches/blocks/out_pass.sp gives 9.90 uA/um at -40 C against 10.98 uA/um at 120 C (26.0 and
+28.9 mA at 2.1 V, at bf22117), so the cold
 end sets the width: 20 mA / 9.90 uA/um = 2020 um, and 2626 um with 30 % added. The gate is about
 2628 um x 0.5 um x 2.9 fF/um2 = 3.8 pF of channel, about 5 pF with overlaps in strong inversion,
 which the amplifier must drive.
@@ -16,11 +17,11 @@ kit bins its model on the instance's total width, and the widest bin ends at 101
 into three equal instances of 876 um (44 fingers of 19.9 um, inside the 20 um to 1.01 mm bin for
 L = 0.5 to 0.6 um), 2628 um in all (+30.1 %).
 
-The upper bound was first half the minimum load of the first sink, (1 + 4) / 2 = 2.5 uA, at the
-amplifier's highest VG. At ff, 120 C, 3.6 V the device passed 2.40 uA at VBAT - 0.35 V but
+The upper bound was first half the minimum load with the first sink, (1 + 4) / 2 = 2.5 uA, at
+the amplifier's highest VG. At ff, 120 C, 3.6 V the device passed 2.40 uA at VBAT - 0.35 V but
 12.1 uA at VBAT - 0.45 V, so the bound held only if the amplifier reached VBAT - 0.35 V. The
 sink's idle from 2 Ib later raised the minimum load to about 20 uA, and the amplifier reaches
-3.49 V there (design review, R4).
+3.49 V there, where the device carries 0.041 uA (design review, R4).
 
 ## Sink idled at 2.4 uA instead of 1 uA
 We first sized the sink for an idle of at most 1 uA at tt, 27 C, with vqfg from Ib/10 into a
