@@ -9,8 +9,9 @@ erdlo_sink: its own admittance at VOUT, idle and at 1 mA
 
 * SOURCES
 Vo   vout 0 dc 1.8 ac 1
-* enabled and released
+* current sense in the VSS pin
 Vz   z    0 0
+* enabled and released
 Venb enb  0 0
 Vqr  qrst 0 0
 Vena ena  0 {vdd}
