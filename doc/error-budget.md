@@ -31,9 +31,9 @@ drawn as n units is n instances, and its sigma falls by sqrt(n) as its area grow
 Note that the kit's MOS mismatch is a threshold shift only. In `models_fet.spice` the
 subcircuits `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` draw mismatch in
 `delvto` alone, and the lines that would draw `deltox` and `mulu0` are commented out. There is no
-current-factor term. Its share grows with gate overdrive, so for the strong-inversion folded
-sources (line 2) and the mirror (line 3) the sigma of a mismatch run is a lower bound, and the
-lines below count threshold mismatch only.
+current-factor term, whose share of a device's current mismatch grows with gate overdrive. For
+the strong-inversion folded sources (line 2) and the mirror (line 3) the sigma of a mismatch run
+is therefore a lower bound, and the lines below count threshold mismatch only.
 
 ## Random part (one sigma at VOUT)
 
