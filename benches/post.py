@@ -116,7 +116,9 @@ def loadstep(folder):
         ("0.1 -> 20 mA", meas.settle_time(t, vout, t_up, t_dn, v_hi - TOL_REC, v_hi + TOL_REC)),
         ("20 -> 0.1 mA", meas.settle_time(t, vout, t_dn, t_end, v_lo - TOL_REC, v_lo + TOL_REC)),
     ]
-    under = v_pre - min(meas.window_values(t, vout, t_up, t_dn))
+    up_window = meas.window_values(t, vout, t_up, t_dn)
+    under = v_pre - min(up_window)
+    up_peak = max(up_window) - v_pre
     over = max(meas.window_values(t, vout, t_dn, t_end)) - v_hi
     out, missing = [], []
     for name, tr in rec:
@@ -125,6 +127,7 @@ def loadstep(folder):
         else:
             out.append(f"t_rec_us = {tr * 1e6:.6g}")
     out.append(f"undershoot_mv = {under * 1e3:.6g}")
+    out.append(f"upstep_peak_mv = {up_peak * 1e3:.6g}")
     out.append(f"overshoot_mv = {over * 1e3:.6g}")
     for t_at in (t_up, t_dn, t_end):
         out.append(f"ignd_ua = {meas.mean(t, ignd, t_at - PLATEAU_AVG, t_at) * 1e6:.6g}")
@@ -132,6 +135,65 @@ def loadstep(folder):
     # and its idle value before the step
     out.append(f"ipd_peak_ua = {max(meas.window_values(t, ipd, t_up, t_dn)) * 1e6:.6g}")
     out.append(f"ipd_idle_ua = {meas.mean(t, ipd, t_up - PLATEAU_AVG, t_up) * 1e6:.6g}")
+    return out, missing
+
+
+LINE_FLAT = 5e-6      # s, the shortest span of constant VBAT that counts as a plateau
+LINE_EDGE = 5e-6      # s, the longest gap between two plateaus that counts as a step
+LINE_STEP = 0.4       # V, the smallest change of VBAT that counts as a step
+
+
+def supply_steps(t, vbat):
+    """Steps of a piecewise-flat supply: pairs of consecutive plateaus (spans
+    of at least LINE_FLAT where VBAT stays within 1 uV of its value at the
+    span's start) that differ by at least LINE_STEP and lie at most LINE_EDGE
+    apart. Returns (step start, plateau end, VBAT before, VBAT after) for each:
+    the step starts at the last sample of the plateau before it, and its
+    plateau ends at the last sample of the plateau after it. A slow ramp
+    between plateaus is no step."""
+    if len(t) != len(vbat) or len(t) < 2:
+        raise MeasureError("the linestep record's columns differ in length or are too short")
+    flats = []
+    k0 = 0
+    for k in range(1, len(t) + 1):
+        if k < len(t) and abs(vbat[k] - vbat[k0]) <= 1e-6:
+            continue
+        if t[k - 1] - t[k0] >= LINE_FLAT:
+            flats.append((t[k0], t[k - 1], vbat[k0]))
+        k0 = k
+    steps = []
+    for (_, a_end, a_v), (b_start, b_end, b_v) in zip(flats, flats[1:]):
+        if abs(b_v - a_v) >= LINE_STEP and b_start - a_end <= LINE_EDGE:
+            steps.append((a_end, b_end, a_v, b_v))
+    return steps
+
+
+def linestep(folder):
+    """Line-step bench: VBAT 3.0 -> 3.6 -> 3.0 V, a slow ramp, then 2.7 -> 2.1 -> 2.7 V, each
+    step 0.6 V in 1 us. For each step in time order: line_peak_mv, VOUT's largest excursion
+    from its mean over the last 1 us before the step, either sign, over the step and its
+    plateau; line_rec_us, from the step's start to the last entry within 18 mV of the new
+    plateau's settled value (its last 1 us) that holds to the plateau's end."""
+    t, vbat, vout = _columns(folder, "linestep.dat", "time", "v(vbat)", "v(vout)")
+    steps = supply_steps(t, vbat)
+    ups = [s for s in steps if s[3] > s[2]]
+    if len(steps) != 4 or len(ups) != 2:
+        raise MeasureError(f"expected two up and two down steps of VBAT, got "
+                           f"{[(round(a, 3), round(b, 3)) for _, _, a, b in steps]}")
+    out, missing = [], []
+    rec = []
+    for t_step, t_end, v_from, v_to in steps:
+        v_pre = meas.mean(t, vout, t_step - PLATEAU_AVG, t_step)
+        v_new = meas.mean(t, vout, t_end - PLATEAU_AVG, t_end)
+        peak = max(abs(x - v_pre) for x in meas.window_values(t, vout, t_step, t_end))
+        out.append(f"line_peak_mv = {peak * 1e3:.6g}")
+        rec.append((f"{v_from:.3g} -> {v_to:.3g} V",
+                    meas.settle_time(t, vout, t_step, t_end, v_new - TOL_REC, v_new + TOL_REC)))
+    for name, tr in rec:
+        if tr is None:
+            missing.append(f"line_rec_us: no entry within 18 mV that holds after the {name} step")
+        else:
+            out.append(f"line_rec_us = {tr * 1e6:.6g}")
     return out, missing
 
 
@@ -218,7 +280,8 @@ def stability(folder, loads=("0.1m", "1m", "20m")):
     return out, []
 
 
-BENCHES = {"powerup": powerup, "loadstep": loadstep, "dc": dc, "stability": stability}
+BENCHES = {"powerup": powerup, "loadstep": loadstep, "linestep": linestep, "dc": dc,
+           "stability": stability}
 
 
 def main(argv):
