@@ -97,7 +97,9 @@ XMn4 OUT vcn n4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 nf=1 ad=4.64 as=4.64 p
 * vqfg, 22 / 31 / 42 / 46 / 51 / 57 deg for 18 / 24 / 30 / 32 / 34 / 36 um, while 0.1 mA fell
 * from 85 to 50 deg (benches/blocks/light_load.sp; doc/failures.md). Was 24 x 24 um (1.15 pF).
 * Top plate (c0) on f2, bottom plate (c1, the larger substrate parasitic) on VOUT.
-XCc f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XCc f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83
+XCcn n4 VOUT sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83
+XCx n4 VBAT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * --- Transient pull-down of OUT (design review R5): VOUT-coupled sensor with a dead zone --------
 * Cq couples VOUT onto the gate gq of the sensor MS, which idles just under conduction: gq rests at
@@ -129,7 +131,7 @@ XMQr qr  qr  VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=300 L=1 nf=15 ad=43.5 as=4
 * (49.2 + 0.247) / 0.326 = 49.3 kOhm, heads 0.7 kOhm). Not res_xhigh_po: its body resistance is an
 * expression of its own voltage, and on a short unit it let the powerup bench's solution jump gq
 * to 38 V within one time step (doc/failures.md).
-XRq qr  gq  VSS sky130_fd_pr__res_high_po w=0.35 l=49.2
+XRq qr  gq  VSS sky130_fd_pr__res_high_po w=0.35 l=29.14
 * Cq: 2 fF/um2 x (38.6 + 0.15)^2 um2 = 3.0 pF, about 7x MS's gate (coupling ~0.87); top plate
 * (c0) on gq, bottom plate on VOUT.
 XCq gq VOUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
@@ -141,7 +143,7 @@ XMS  dq  gq  sl   VBAT sky130_fd_pr__pfet_g5v0d10v5 W=120 L=1 nf=6 ad=17.4 as=17
 * not there either: without it MS pulled VG down during the supply ramp before the bias had
 * started (dq at 0.85 V; powerup, tt -40 C, 1 us ramp, 50 pF). W/L = 40 held MS to ~60 uA and
 * cost 100 to 130 mV of undershoot; W/L = 200 costs 35 to 37 mV (ss -40 C 2.1 V 0 pF: 390 -> 427).
-XMSL sl  vbp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=200 L=1 nf=10 ad=29 as=29 pd=202.9 ps=202.9
+XMSL sl  vbp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=29 as=29 pd=202.9 ps=202.9
 * MQo1/MQo2: dead-zone sink, two vbn units (2 uA): MS's current below it never reaches MD.
 XMQo1 dq vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMQo2 dq vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
