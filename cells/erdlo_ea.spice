@@ -98,7 +98,7 @@ XMn4 OUT vcn n4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 nf=1 ad=4.64 as=4.64 p
 * from 85 to 50 deg (benches/blocks/light_load.sp; doc/failures.md). Was 24 x 24 um (1.15 pF).
 * Top plate (c0) on f2, bottom plate (c1, the larger substrate parasitic) on VOUT.
 XCc f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83
-XCcn n4 VOUT sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83
+XCcn n4 VOUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCx n4 VBAT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * --- Transient pull-down of OUT (design review R5): VOUT-coupled sensor with a dead zone --------
