@@ -30,7 +30,8 @@ def test_cases_are_what_the_generator_writes(tmp_path):
     copy = tmp_path / "cases"
     shutil.copytree(CASES, copy)
     subprocess.run([sys.executable, str(copy / "make_cases.py")], check=True, timeout=60)
-    for folder in ("powerup_ok", "loadstep_ok", "dc_fall", "dc_rise", "stability_ok"):
+    for folder in ("powerup_ok", "loadstep_ok", "loadstep_rise", "loadstep_rise_late", "linestep_ok",
+                   "linestep_ringing", "dc_fall", "dc_rise", "stability_ok"):
         for name in os.listdir(os.path.join(CASES, folder)):
             with open(os.path.join(CASES, folder, name)) as a, open(copy / folder / name) as b:
                 assert a.read() == b.read(), f"{folder}/{name} differs from make_cases.py's output"
@@ -120,6 +121,70 @@ def test_loadstep_figures():
     # the pull-down's peak in the up step (15 uA), not the 3 uA at the down step; idle 0.02 uA
     assert f["ipd_peak_ua"] == [pytest.approx(15, abs=0.01)]
     assert f["ipd_idle_ua"] == [pytest.approx(0.02, abs=1e-4)]
+    # VOUT never rises above its 1.80 V before the up step: the highest is the 1.79 V plateau,
+    # and the down step's 2.09 V lies after the up step's plateau
+    assert f["upstep_peak_mv"] == [pytest.approx(-10, abs=0.01)]
+
+
+@pytest.mark.parametrize("folder", ["loadstep_rise", "loadstep_rise_late"])
+def test_loadstep_upstep_peak_is_the_highest_rise(folder):
+    # 70 mV and 40 mV above the pre-step 1.80 V, in both orders; the down step's 290 mV is not
+    # in the up step's plateau
+    rc, f, _ = run_post("loadstep", os.path.join(CASES, folder))
+    assert rc == 0
+    assert f["upstep_peak_mv"] == [pytest.approx(70, abs=0.01)]
+    assert f["undershoot_mv"] == [pytest.approx(200, abs=0.01)]
+    assert f["overshoot_mv"] == [pytest.approx(300, abs=0.01)]
+
+
+def test_linestep_figures():
+    rc, f, _ = run_post("linestep", os.path.join(CASES, "linestep_ok"))
+    assert rc == 0
+    # 3.0 -> 3.6 V: +60 mV, then -30 mV; 3.6 -> 3.0 V: -50 mV, then +20 mV; 2.7 -> 2.1 V: +20 mV,
+    # then -70 mV; 2.1 -> 2.7 V: -25 mV, then +45 mV. The slow ramp's 150 mV bump is no step's.
+    assert f["line_peak_mv"] == [pytest.approx(x, abs=1e-3) for x in (60, 50, 70, 45)]
+    # last entries within 18 mV of the new plateaus (1.802, 1.799, 1.797, 1.800 V), from the
+    # steps' starts at 130, 155, 215 and 240 us
+    assert f["line_rec_us"] == [pytest.approx(x, abs=1e-4)
+                                for x in (2.15625, 1.48261, 2.47059, 2.42857)]
+
+
+def test_linestep_ringing_to_the_end_gives_no_recovery():
+    rc, f, text = run_post("linestep", os.path.join(CASES, "linestep_ringing"))
+    assert rc == 1
+    assert "no entry" in text and "2.7 -> 2.1 V" in text
+    # the ringing's mean over 239 to 240 us, 1.794 V, is the last step's value before it
+    assert f["line_peak_mv"] == [pytest.approx(x, abs=1e-3) for x in (60, 50, 70, 48)]
+    assert f["line_rec_us"] == [pytest.approx(x, abs=1e-4) for x in (2.15625, 1.48261, 2.42857)]
+
+
+def _linestep_rewritten(tmp_path, keep_row, keep_column):
+    lines = open(os.path.join(CASES, "linestep_ok", "linestep.dat")).read().splitlines()
+    out = []
+    for k, ln in enumerate(lines):
+        cols = ln.split()
+        if keep_row(k, cols):
+            out.append(" " + " ".join(c for j, c in enumerate(cols) if keep_column(j)))
+    (tmp_path / "linestep.dat").write_text("\n".join(out) + "\n")
+    return run_post("linestep", str(tmp_path))
+
+
+def test_linestep_without_vout_fails(tmp_path):
+    rc, f, text = _linestep_rewritten(tmp_path, lambda k, c: True, lambda j: j != 2)
+    assert (rc, f) == (1, {})
+    assert "no column v(vout)" in text
+
+
+def test_linestep_with_only_two_steps_fails(tmp_path):
+    # the record cut before the slow ramp holds the 3.0 <-> 3.6 V pair alone
+    rc, f, text = _linestep_rewritten(tmp_path, lambda k, c: k == 0 or float(c[0]) <= 170e-6,
+                                      lambda j: True)
+    assert (rc, f) == (1, {})
+    assert "expected two up and two down steps" in text
+
+
+def test_linestep_garbled_record_fails(tmp_path):
+    assert _cut_row_and_run(tmp_path, "linestep", "linestep_ok", 400, 2) == (1, {})
 
 
 @pytest.mark.parametrize("folder,load_reg,line_reg,vmin,vmax", [
@@ -184,7 +249,7 @@ def test_known_loop_in_ngspice(tmp_path):
     assert 89 < f["pm_deg"][0] < 91
 
 
-@pytest.mark.parametrize("bench", ["powerup", "loadstep", "dc", "stability"])
+@pytest.mark.parametrize("bench", ["powerup", "loadstep", "linestep", "dc", "stability"])
 def test_missing_files_fail(bench, tmp_path):
     rc, f, _ = run_post(bench, str(tmp_path))
     assert rc == 1
