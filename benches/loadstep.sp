@@ -1,10 +1,4 @@
 erdlo loadstep: full start from EN, then 0.1 -> 20 -> 0.1 mA with 100 ns edges, 20 us plateaus
-* Figures (benches/post.py loadstep): t_rec_us for each step, from the edge's start to the last
-* entry within 18 mV of the plateau's settled value (its last 1 us) that holds to the plateau's end;
-* undershoot_mv below the value before the up step; overshoot_mv above the 20 mA settled value;
-* ignd_ua, the ground current at the end of each plateau (a sink left on shows here, R3);
-* ipd_peak_ua and ipd_idle_ua, the drain current of the amplifier's VG pull-down device (XMO in
-* erdlo_ea) at its peak in the up step and at idle before it (R5).
 .include cells/erdlo.spice
 .param cload=0
 VBAT vbat 0 {vdd}
@@ -14,7 +8,7 @@ VREF ref_src 0 1.2
 RREF ref_src vref 10k
 Vgnd vss 0 0
 Vil vout vl 0
-* 0.1 mA from 100 us (after the start), up at 130 us, down at 150 us, end at 170.1 us
+* 0.1 mA from 100 us, after the start
 Iload vl 0 pwl(0 0 100u 0 101u 0.1m 130u 0.1m 130.1u 20m 150u 20m 150.1u 0.1m)
 CL vout 0 {cload}
 xdut vbat vss vout vref en erdlo
@@ -24,6 +18,7 @@ xdut vbat vss vout vref en erdlo
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* ipd is the drain current of the amplifier's VG pull-down device
 save v(vout) vil#branch vgnd#branch @m.xdut.x1.xea.xmo.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
 let ipd = @m.xdut.x1.xea.xmo.msky130_fd_pr__nfet_g5v0d10v5[id]

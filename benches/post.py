@@ -100,8 +100,13 @@ def powerup(folder):
 
 
 def loadstep(folder):
-    """Load-step bench: 0.1 -> 20 -> 0.1 mA with 100 ns edges; ipd is the drain
-    current of the amplifier's VG pull-down device (design review R5)."""
+    """Load-step bench: 0.1 -> 20 -> 0.1 mA with 100 ns edges. t_rec_us for each step, from the
+    edge's start to the last entry within 18 mV of the plateau's settled value (its last 1 us)
+    that holds to the plateau's end; undershoot_mv below the value before the up step;
+    upstep_peak_mv, the highest VOUT over the up step's plateau above that same value (negative
+    if VOUT never rises above it); overshoot_mv above the 20 mA settled value; ignd_ua, the ground
+    current at the end of each plateau; ipd_peak_ua and ipd_idle_ua, the drain current of the
+    amplifier's VG pull-down device at its peak in the up step and at idle before it."""
     t, vout, il, ignd, ipd = _columns(folder, "loadstep.dat", "time", "v(vout)", "i(vil)",
                                       "i(vgnd)", "ipd")
     ups = _load_edges(t, il, "up")
