@@ -289,3 +289,65 @@ deck's first load came at 60 us, and the start (up to 56 us, then power-good's r
 ended: the no-load plateau read VOUT still on the ramp. A faster ramp (RC = 4.8 us) fixed the
 plateau but peaked at 1.95 V when cold (erdlo_bias's comments). Fix: the first load at 100 us, the
 start-up limit; the figures are those of before (load_reg at most 0.060 mV/mA, same run).
+
+## Up-step peak to 2.5 V, attempt 1: a weaker limiter on the VG pull-down
+Seen: on the 0.1 -> 20 mA step VOUT fell to 1.32 V and then peaked 705 mV above its value before
+the step, at ss, 120 C, 3.6 V, 50 pF (upstep_peak_mv 204 to 705 over the 24 corners; signoff sim
+signoff/erdlo.toml loadstep --corner tt,ss,ff at bf22117). Why: the pull-down (up to 0.48 mA on
+OUT) took VG to its 20 mA level within 15 ns, while the load had reached 4 mA, and nothing pulled
+VG back up faster than the amplifier's 5 uA. Tried: MSL at W = 40, 16 and 8 (L = 1). Result: at W
+= 8 the peak on OUT fell to 66 to 128 uA, but ss, 120 C, 3.6 V, 50 pF still peaked 350 mV above
+and the undershoot reached 886 mV. VOUT rang between 1.13 and 2.07 V within the edge: the path
+keeps pulling for about 15 ns after VOUT has come back (dq empties through MD alone), and at
+100 uA that leaves VG ~0.1 V past its level, which at 10 to 20 mA is several mA of surplus.
+
+## Up-step peak, attempt 2: the limiter alone at W = 4
+Tried: MSL at W = 4, L = 1 (8 vbp units' worth), everything else as at bf22117. Result: 31 to 74
+uA peak on OUT, upstep_peak_mv 52 to 80 at every corner, recovery at most 3.04 us, but the
+undershoot grew to 770 to 1168 mV (the loadstep deck at all 24 corners with this cell). The
+limiter was kept; the undershoot came back down with the Cc split of the line-step notes below.
+
+## Line steps, attempt 1: a MIM from VBAT to VG
+Seen: 0.6 V steps of VBAT in 1 us (benches/linestep.sp) took VOUT 165 to 282 mV away at tt, in
+both directions, at 0.1 and 20 mA (signoff sim signoff/erdlo.toml linestep --corner tt at
+9ed01e2). Tried: 2, 3, 4 and 5 pF from VBAT to OUT. Result: no change (281 to 283 mV on the
+3.0 -> 3.6 V step at 20 mA, 0 pF). Why: VG already follows VBAT through the pass device's own
+gate-source capacitance (VSG moved by 4 mV during the step), so a capacitor between two nodes
+that move together carries no current. The charge that is missing is drawn by Cc: its top plate
+f2 rides on VBAT, so Cc x dVBAT/dt (1.4 uA) is taken from the output cascode, and the loop
+supplies it only through a VOUT error, with FB at 0.13 of VOUT above erdlo_div's Cb doublet.
+
+## Line steps, attempt 2: Cc into n4, where VBAT does not move it
+Tried: Cc (2.3 pF) from VOUT into n4, the NMOS output cascode's source, which is tied to VSS,
+and 1 pF from VBAT into n4 for the gate-drain share. Result: the falling steps fell to 21 to 24
+mV but the rising steps stayed at 228 to 234 mV (tt). Why: the pull-down's sensor gate gq follows
+VBAT through Rq, late by Rq x Cq x dVBAT/dt (50 kOhm x 3 pF x 0.6 V/us = 90 mV, more at ss),
+which is beyond the dead zone, so the pull-down fired on every rising step. With MSL at W = 4
+the rising steps read 22 to 47 mV at tt but 127 to 149 mV at ss, and n4 passes at most XMn4's
+2 uA to pull OUT up when VOUT rises, so the 20 -> 0.1 mA overshoot grew from 438 to 612 mV (ss,
+120 C, 3.6 V, 50 pF).
+
+## Line steps, attempt 3: a shorter sensor time constant
+Tried: Rq at 10 and 20 kOhm. Result: every line step within 40 mV at ss, but the up-step peak
+grew to 108 to 126 mV at ff, 120 C, 3.6 V: the pulse ends before VG has reached its level and
+the slow loop, which sees FB 0.75 us late, overshoots. Cc kept at f2 with 2.5 or 3.5 pF from
+VBAT into n4 instead left the rising steps at 210 to 265 mV at ss: that current exceeds XMn4's
+2 uA and cuts it off.
+
+## Line steps and up-step peak, attempt 4 (taken): Cc split between f2 and n4
+Fix: Cc in two parts, one into f2 (it pulls OUT up when VOUT rises, without limit) and one into
+n4 (it pulls OUT down when VOUT falls, without limit, and sees no VBAT step), 1 pF from VBAT into
+n4, Rq at 30 kOhm and MSL at W = 4. With 1.15 / 1.15 / 1.5 pF the up-step peak read 107 mV at ff,
+120 C, 3.6 V, 0 pF; more into n4 lowered it (1.6 pF 99.5 mV, 2.0 pF 92.7 mV, 3.2 pF 74.6 mV) but
+3.2 pF took the phase margin to 45.1 deg (ss, -40 C, 3.6 V, 50 pF, 0.1 mA), because the pole at
+n4, gm of XMn4 over its capacitance, comes near the crossing. Taken: 0.8 pF into f2, 2.6 pF into
+n4, 1.0 pF from VBAT. Figures (signoff sim signoff/erdlo.toml BENCH --corner tt,ss,ff at f451d0d):
+upstep_peak_mv 46.1 to 88.7, recovery 1.21 to 3.35 us, undershoot_mv 318.7 to 623.0 (318 to 608
+before), overshoot_mv 262.6 to 488.7 (260 to 441 before), 10 to 27 uA peak on OUT;
+line_peak_mv 34.3 to 76.2 and line_rec_us 1.56 to 2.15 over the four steps at 0.1 and 20 mA, 0 and
+50 pF; phase margin 52.4 to 121.2 deg at 0.1, 1 and 20 mA (51.6 to 123.0 before) and at least
+49.7 deg at 0.2 and 0.5 mA (a copy of the stability deck with those loads); no load with 50 pF
+57.9 to 66.1 deg (benches/blocks/light_load.sp at tt, ss, ff, 2.1 and 3.6 V, -40 and 120 C; 43.7
+to 48.8 before). The undershoot stays larger than the first cut's because the pull-down is now
+bounded, and the down step's overshoot is larger because only 0.8 pF of Cc pulls OUT up without
+limit.
