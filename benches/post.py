@@ -190,7 +190,7 @@ def dc(folder):
     ], []
 
 
-def stability(folder, loads=("0.1m", "1m", "20m")):
+def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
     """Loop gain broken at VG by Middlebrook's double injection, one pair of
     AC runs a load: stab_<load>_v.dat (voltage injection: real and imaginary
     parts of v(vga) and v(vgb)) and stab_<load>_i.dat (current injection of

@@ -1,24 +1,18 @@
-erdlo stability: loop gain broken at VG by Middlebrook's double injection, at 0.1, 1 and 20 mA
-* The top level's erdlo_loop has the pass gate net cut into VGA (amplifier output) and VGB (gate
-* strap); every loop of the regulator crosses VG. Vinj (series voltage) and Iinj (shunt current)
-* inject in turn; benches/post.py stability forms T = (Tv*Ti - 1)/(Tv + Ti + 2) and prints pm_deg,
-* the smallest phase margin over the unity-gain crossings, for each load.
-* Operating point: ngspice's own sequence, Newton, then gmin and source stepping, and a transient
-* power-up only as the last resort (optran 1 1 1: VBAT and the load stepped on, 100 us in all;
-* with ngspice's supply ramp, 40 us, the next analysis's operating point was solved with the
-* sources at half value, VBAT = 1.05 V, at -40 C and 2.1 V: doc/failures.md). A transient-only
-* operating point (optran 0 0 0) left the regulator off its settled state
-* (VG 2.998 V against 2.955 V at tt, 120 C, 3.6 V, 0.1 mA; doc/failures.md); the Newton points
-* matched 1 to 3 ms transient power-ups at tt 120 C 3.6 V, ss -40 C 2.1 V and tt -40 C 3.6 V within
-* 0.1 mV. The log prints VOUT and VG there (vout_op_v, vg_op_v) so that a wrong state shows.
+erdlo stability: loop gain at VG by Middlebrook's double injection, loads 0.1 to 20 mA
+* Each load's operating point is Newton's, started from the last state of a transient power-up
+* loaded as .nodeset on every net: from ngspice's own guess Newton fails at some corners, and the
+* transient fallback leaves the sink's gate unsettled. A load whose point differs from the power-up's
+* by more than 0.1 mV (VOUT, VG) or 0.1 % (the bias core's current) writes no loop gain.
 .include cells/erdlo.spice
-.param cload=0
-VBAT vbat 0 {vdd}
+.include benches/settle.inc
+.param cload=0 iload=0.1m
+.option itl1=1000
+VBAT vbat 0 dc {vdd} pwl(0 0 5u {vdd})
 REN vbat en 1k
 VREF ref_src 0 1.2
 RREF ref_src vref 10k
 Vgnd vss 0 0
-Iload vout 0 0.1m
+Iload vout 0 dc {iload} pwl(0 0 100u 0 120u {iload})
 CL vout 0 {cload}
 Vinj vgb vga dc 0 ac 0
 Iinj 0 vgb dc 0 ac 0
@@ -26,31 +20,65 @@ xdut vbat vss vout vref en vga vgb erdlo_loop
 
 .control
 set num_threads=1
-optran 1 1 1 100n 100u 0
 set wr_singlescale
 set wr_vecnames
-save v(vga) v(vgb) vinj#branch v(vout)
-foreach val 0.1m 1m 20m
-  alter iload dc = $val
+foreach load 0.1m 0.2m 0.5m 1m 20m
+  alterparam iload = $load
+  reset
+
+  * POWER-UP
+  save all @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
+  tran 0.1u 300u 0 0.5u uic
+  let last = length(time) - 1
+  let k = 0
+  foreach net $settle_nets
+    let k = k + 1
+    let val = v($net)[last]
+    alterparam ns$&k = $&val
+  end
+  let vout_t = v(vout)[last]
+  let vg_t = v(vga)[last]
+  let ib_t = @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id][last]
+  set vout_tran = "$&vout_t"
+  set vg_tran = "$&vg_t"
+  set ib_tran = "$&ib_t"
+  reset
+
+  * OPERATING POINT
+  save all @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
   op
-  let vo = v(vout)
-  let vgo = v(vga)
-  echo "vout_op_v = $&vo"
-  echo "vg_op_v = $&vgo"
-  alter @vinj[acmag] = 1
-  alter @iinj[acmag] = 0
-  ac dec 20 10 1g
-  let vxr = real(v(vga))
-  let vxi = imag(v(vga))
-  let vyr = real(v(vgb))
-  let vyi = imag(v(vgb))
-  wrdata stab_{$val}_v.dat vxr vxi vyr vyi
-  alter @vinj[acmag] = 0
-  alter @iinj[acmag] = 1
-  ac dec 20 10 1g
-  let ixr = real(i(vinj))
-  let ixi = imag(i(vinj))
-  wrdata stab_{$val}_i.dat ixr ixi
+  let vout_o = v(vout)
+  let vg_o = v(vga)
+  let ib_o = @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let ib_ou = ib_o * 1e6
+  let ib_tu = $ib_tran * 1e6
+  echo "vout_op_v = $&vout_o"
+  echo "vout_tran_v = $vout_tran"
+  echo "vg_op_v = $&vg_o"
+  echo "vg_tran_v = $vg_tran"
+  echo "ibias_op_ua = $&ib_ou"
+  echo "ibias_tran_ua = $&ib_tu"
+  let settled = abs(vout_o - $vout_tran) lt 1e-4 and abs(vg_o - $vg_tran) lt 1e-4 and abs(ib_o / $ib_tran - 1) lt 1e-3
+
+  * LOOP GAIN
+  if settled
+    alter @vinj[acmag] = 1
+    alter @iinj[acmag] = 0
+    ac dec 20 10 1g
+    let vxr = real(v(vga))
+    let vxi = imag(v(vga))
+    let vyr = real(v(vgb))
+    let vyi = imag(v(vgb))
+    wrdata stab_{$load}_v.dat vxr vxi vyr vyi
+    alter @vinj[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 20 10 1g
+    let ixr = real(i(vinj))
+    let ixi = imag(i(vinj))
+    wrdata stab_{$load}_i.dat ixr ixi
+  else
+    echo "stability: the operating point at $load is not the power-up's settled state"
+  end
 end
 .endc
 .end
