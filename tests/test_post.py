@@ -162,10 +162,12 @@ def _pm_ref(t0, p1, p2):
 def test_stability_figures_one_a_load():
     rc, f, _ = run_post("stability", os.path.join(CASES, "stability_ok"))
     assert rc == 0
-    # T0 = 1000, p1 = 1e6 rad/s, p2 = 1e9, 3e9, 0.5e9 rad/s for the three loads
-    want = [_pm_ref(1000, 1e6, p2) for p2 in (1e9, 3e9, 0.5e9)]
+    # T0 = 1000, p1 = 1e6 rad/s, p2 = 1e9, 0.25e9, 2e9, 3e9, 0.5e9 rad/s for the five loads; the
+    # lowest margin sits at 0.2 mA, between the end loads, as the review found on the regulator
+    want = [_pm_ref(1000, 1e6, p2) for p2 in (1e9, 0.25e9, 2e9, 3e9, 0.5e9)]
     assert f["pm_deg"] == [pytest.approx(w, abs=0.3) for w in want]
-    assert f["loop_db"] == [pytest.approx(60, abs=0.01)] * 3
+    assert min(f["pm_deg"]) == f["pm_deg"][1]
+    assert f["loop_db"] == [pytest.approx(60, abs=0.01)] * 5
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
@@ -174,7 +176,7 @@ def test_known_loop_in_ngspice(tmp_path):
     shutil.copy(os.path.join(CASES, "loop_known.sp"), tmp_path)
     subprocess.run(["ngspice", "-b", "loop_known.sp"], cwd=tmp_path, check=True,
                    capture_output=True, timeout=120)
-    for load in ("1m", "20m"):
+    for load in ("0.2m", "0.5m", "1m", "20m"):
         for kind in ("v", "i"):
             shutil.copy(tmp_path / f"stab_0.1m_{kind}.dat", tmp_path / f"stab_{load}_{kind}.dat")
     rc, f, _ = run_post("stability", str(tmp_path))
@@ -187,5 +189,15 @@ def test_known_loop_in_ngspice(tmp_path):
 @pytest.mark.parametrize("bench", ["powerup", "loadstep", "dc", "stability"])
 def test_missing_files_fail(bench, tmp_path):
     rc, f, _ = run_post(bench, str(tmp_path))
+    assert rc == 1
+    assert f == {}
+
+
+def test_stability_fails_on_a_missing_load(tmp_path):
+    # the deck writes no loop gain for a load whose operating point is not the power-up's
+    for name in os.listdir(os.path.join(CASES, "stability_ok")):
+        if not name.startswith("stab_0.2m_"):
+            shutil.copy(os.path.join(CASES, "stability_ok", name), tmp_path)
+    rc, f, _ = run_post("stability", str(tmp_path))
     assert rc == 1
     assert f == {}

@@ -121,7 +121,7 @@ def stability():
     # T(s) = g0 / ((1 + s/p2) (Gx + Gy + s (Cx + Cy))): one pole from the break's two sides, one
     # from the transconductor; Yx and Yy are unequal so that a single injection reads wrong.
     gx, gy, cx, cy, g0 = 0.5e-6, 1.5e-6, 0.5e-12, 1.5e-12, 2e-3
-    for name, p2 in (("0.1m", 1e9), ("1m", 3e9), ("20m", 0.5e9)):
+    for name, p2 in (("0.1m", 1e9), ("0.2m", 0.25e9), ("0.5m", 2e9), ("1m", 3e9), ("20m", 0.5e9)):
         freqs = [10 ** (1 + k / 20) for k in range(8 * 20 + 1)]
         vrows, irows = [], []
         for f in freqs:
