@@ -2,8 +2,9 @@
 #
 #   make run     the whole regulator at the typical corner: power-up, DC, load steps, quiescent
 #                current, stability; prints the main figures (signoff sim, one bench at a time)
-#   make test    the project's own tests, then `signoff run -j JOBS` on the whole configuration, then the
-#                open items (signoff/pending). Only a final line SIGNOFF PASS is signed off.
+#   make test    the project's own tests, then `signoff run -j JOBS` on every configuration in signoff/
+#                (erdlo, erdlo_ea, erdlo_div), then the open items (signoff/pending). Only SIGNOFF PASS
+#                on each is signed off.
 #   make blocks  the block benches of benches/blocks at tt (plain ngspice, the kit loaded by .lib,
 #                the kit's HSPICE compatibility mode set in build/blocks/init/.spiceinit)
 #
@@ -34,8 +35,15 @@ run: deps
 pytest: deps
 	$(PY) -m pytest -q tests
 
+# every configuration in signoff/ but the locked limits, each into its own folder; all run, any failure fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: deps
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(JOBS) $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(JOBS) --out build/signoff/$$(basename $$config .toml) $$config \
+	    || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending: open items (rows not yet met, parts not yet built)"

@@ -6,6 +6,11 @@ erdlo ea_gain: error amplifier DC gain at its regulator operating point, at 0, 0
 * Newton's from a transient power-up's last state on every net (as in the stability bench); a load
 * whose point differs from the power-up's, or where the pass side does not follow the injection
 * (|v(vgb)| above 0.01), prints no gain.
+.include cells/erdlo_bias.spice
+.include cells/erdlo_ea.spice
+.include cells/erdlo_pass.spice
+.include cells/erdlo_div.spice
+.include cells/erdlo_sink.spice
 .include cells/erdlo.spice
 .include benches/settle.inc
 .param iload=0
