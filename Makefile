@@ -5,6 +5,8 @@
 #   make test    the project's own tests, then `signoff run -j JOBS` on every configuration in signoff/
 #                (erdlo, erdlo_ea, erdlo_div), then the open items (signoff/pending). Only SIGNOFF PASS
 #                on each is signed off.
+#   make crossings  each block's shortest bench and four regulator benches at the crossings of the
+#                ranges (benches/crossings.toml), outside CI; exits 1 if a run fails or a figure is missing
 #   make blocks  the block benches of benches/blocks at tt (plain ngspice, the kit loaded by .lib,
 #                the kit's HSPICE compatibility mode set in build/blocks/init/.spiceinit)
 #
@@ -18,7 +20,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= 2
 TYPICAL := powerup dc loadstep iq stability psrr ea_gain
 
-.PHONY: run test deps pytest signoff pending blocks clean
+.PHONY: run test deps pytest signoff pending blocks crossings clean
 
 deps: $(PY)
 $(PY):
@@ -66,5 +68,10 @@ blocks:
 	  (cd build/blocks/tt && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks/init timeout 600 ngspice -b $(CURDIR)/$$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' ) || exit 1; \
 	done
 
+# each block's shortest bench and the regulator's powerup, dc, stability and loadstep once at each
+# crossing of benches/crossings.toml (outside CI); table in build/crossings/table.md
+crossings: deps
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) benches/crossings.py 3
+
 clean:
-	rm -rf build/signoff build/blocks
+	rm -rf build/signoff build/blocks build/crossings

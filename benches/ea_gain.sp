@@ -1,11 +1,8 @@
 erdlo ea_gain: error amplifier DC gain at its regulator operating point, at 0, 0.1 and 20 mA
-* The loop stays closed for DC, and 1 V at 1 mHz is injected in series at VG (between the amplifier's
-* output VGA and the pass gate strap VGB), so the amplifier keeps its own operating point and its
-* pass-gate load. gain_db = |v(VGA) / (v(vref_a) - v(fb_a))|, its output over the voltage between
-* the input pair's gates; the lowest of the three loads is the figure. Each operating point is
-* Newton's from a transient power-up's last state on every net (as in the stability bench); a load
-* whose point differs from the power-up's, or where the pass side does not follow the injection
-* (|v(vgb)| above 0.01), prints no gain.
+* The loop stays closed for DC and 1 V at 1 mHz is injected in series at VG, so the amplifier keeps
+* its own operating point and its pass-gate load; gain_db is v(VGA) over the input pair's gate-to-gate
+* voltage. Operating points are taken as in the stability bench, and a load whose pass side does not
+* follow the injection (|v(vgb)| above 0.01) prints no gain.
 .include cells/erdlo_bias.spice
 .include cells/erdlo_ea.spice
 .include cells/erdlo_pass.spice
