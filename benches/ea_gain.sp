@@ -25,11 +25,16 @@ xdut vbat vss vout vref en vga vgb erdlo_loop
 set num_threads=1
 foreach load 0 0.1m 20m
   alterparam iload = $load
+  let k = 0
+  foreach net $settle_nets
+    let k = k + 1
+    alterparam ns$&k = 0
+  end
   reset
 
   * POWER-UP
   save all @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
-  tran 0.1u 300u 0 0.5u uic
+  tran 0.1u 300u 0 0.5u
   let last = length(time) - 1
   let k = 0
   foreach net $settle_nets

@@ -20,7 +20,7 @@ set num_threads=1
 
 * POWER-UP
 save all @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.1u 300u 0 0.5u uic
+tran 0.1u 300u 0 0.5u
 let last = length(time) - 1
 let k = 0
 foreach net $settle_nets
