@@ -19,7 +19,7 @@ xdut vbat vss vout vref en vga vgb erdlo_loop
 set num_threads=1
 
 * POWER-UP
-save all @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
+save $settle_nets @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.1u 300u 0 0.5u
 let last = length(time) - 1
 let k = 0

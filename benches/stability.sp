@@ -32,7 +32,7 @@ foreach load 0.1m 0.2m 0.5m 1m 20m
   reset
 
   * POWER-UP
-  save all @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
+  save $settle_nets @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
   tran 0.1u 300u 0 0.5u
   let last = length(time) - 1
   let k = 0
