@@ -1,8 +1,8 @@
 erdlo ea_gain: error amplifier DC gain at its regulator operating point, at 0, 0.1 and 20 mA
 * The loop stays closed for DC and 1 V at 1 mHz is injected in series at VG, so the amplifier keeps
 * its own operating point and its pass-gate load; gain_db is v(VGA) over the input pair's gate-to-gate
-* voltage. Operating points are taken as in the stability bench, and a load whose pass side does not
-* follow the injection (|v(vgb)| above 0.01) prints no gain.
+* voltage. Operating points are taken as in the stability bench. A load whose point differs from its
+* power-up's, or whose pass side does not follow the injection (|v(vgb)| above 0.01), prints nan.
 .include cells/erdlo_bias.spice
 .include cells/erdlo_ea.spice
 .include cells/erdlo_pass.spice
@@ -73,11 +73,13 @@ foreach load 0 0.1m 20m
     let g = db(mag(v(vga) / (v(xdut.vref_a) - v(xdut.fb_a))))
     if vb gt 0.01
       echo "ea_gain: loop open at the AC operating point at $load, |v(vgb)| = $&vb"
+      echo "gain_db = nan"
     else
       echo "gain_db = $&g"
     end
   else
     echo "ea_gain: the operating point at $load is not the power-up's settled state"
+    echo "gain_db = nan"
   end
 end
 .endc
