@@ -293,23 +293,29 @@ start-up limit; the figures are those of before (load_reg at most 0.060 mV/mA, s
 ## Phase margin's minimum fell between the stability bench's loads
 Seen: at ss, 120 C, 3.6 V, 50 pF the bench printed 56.9 deg at 0.1 mA, but 0.2 mA read 51.5 and
 0.5 mA 53.4 deg; at ss, -40 C, 3.6 V, 0.2 mA read 51.0 against the printed 51.6. Why: the margin
-is not monotonic in load between 0.1 and 1 mA, where the sink's damping and the pass device's pole
-cross. Fix: the bench runs 0.1, 0.2, 0.5, 1 and 20 mA; the synthetic case puts the lowest margin
-at 0.2 mA, so that a worst taken from the end loads alone fails its test.
+is not monotonic in load, and at the slow corner with 50 pF its minimum lies between 0.1 and 1 mA.
+Fix: the bench runs 0.1, 0.2, 0.5, 1 and 20 mA; the synthetic case puts the lowest margin
+at 0.2 mA, so that a worst taken from the end loads alone fails its test. The same cases now read 56.9 /
+51.5 / 53.4 deg and 51.6 / 51.0 deg at 0.1 / 0.2 (/ 0.5) mA (signoff sim signoff/erdlo.toml
+stability --corner tt,ss,ff at b297ed3).
 
 ## AC operating points that only the transient fallback found
 Seen: 17 of the whole run's stability, psrr and ea_gain operating points converged only by
 ngspice's transient fallback, and at MOS ss with low res and cap, 3.6 V, -40 C the stability bench
 failed with "timestep too small". Why: `optran 1 1 1` skips the plain Newton solve and goes to gmin
 and source stepping, and the fallback's 100 us transient is not the settled state (the sink's gate
-and the timers still move). Newton from ngspice's own guess with 18 key nets as .nodeset landed on
-the dead state (VOUT 0, bias 4 nA) at ss, -40 C, 2.1 V. Fix: each AC bench first powers up in a
-300 us transient (VBAT in 5 us, the load ramped in over 100 to 120 us), sets every net of erdlo_loop
-(benches/settle.inc, typed out from cells/ by benches/settle.py) as .nodeset from its last point,
-resets and solves the op by Newton with itl1 = 1000. The op and the power-up agree within 10 uV
-and 0.01 % of the bias core's current at every corner run; a 1.5 ms power-up moves VOUT and VG by
-less than 10 uV against the 300 us one (ss, -40 C, 2.1 V). A bench whose op and power-up differ by
-more than 0.1 mV or 0.1 % prints no figure.
+and the timers still move). Tried: Newton from ngspice's own guess with 18 key nets as .nodeset;
+at ss, -40 C, 2.1 V it landed on the dead state (VOUT 0, bias core 4 nA). Fix: each AC bench first
+powers up in a 300 us transient (VBAT in 5 us, the load ramped in over 100 to 120 us), sets every
+net of erdlo_loop as .nodeset from its last point (benches/settle.inc, typed out from cells/ by
+benches/settle.py), resets and solves the op by Newton with itl1 = 1000. A 1.5 ms power-up moves
+VOUT and VG by less than 10 uV against the 300 us one (ss, -40 C, 2.1 V). The power-up first ran
+with `uic` and stopped at 1 ns with "timestep too small" at ff, 120 C, 2.1 V, 50 pF (make
+crossings); it now solves its t = 0 point with the supplies at 0 V. Over tt, ss and ff at the
+locked rows' points (signoff sim stability, psrr and ea_gain --corner tt,ss,ff at b297ed3) no op
+needed gmin stepping, source stepping or the fallback, and every op equals its power-up to the
+printed 6 digits (10 uV, bias core current to 0.001 %). A bench whose op and power-up differ by
+more than 0.1 mV or 0.1 % prints no figure (ea_gain prints nan).
 
 ## The divider bench's operating point
 Seen: the first divider bench (an .op with the amplifier and the bias as FB's load) converged only
