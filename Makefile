@@ -2,8 +2,11 @@
 #
 #   make run     the whole regulator at the typical corner: power-up, DC, load steps, quiescent
 #                current, stability; prints the main figures (signoff sim, one bench at a time)
-#   make test    the project's own tests, then `signoff run -j JOBS` on the whole configuration, then the
-#                open items (signoff/pending). Only a final line SIGNOFF PASS is signed off.
+#   make test    the project's own tests, then `signoff run -j JOBS` on every configuration in signoff/
+#                (erdlo, erdlo_ea, erdlo_div), then the open items (signoff/pending). Only SIGNOFF PASS
+#                on each is signed off.
+#   make crossings  each block's shortest bench and four regulator benches at the crossings of the
+#                ranges (benches/crossings.toml), outside CI; exits 1 if a run fails or a figure is missing
 #   make blocks  the block benches of benches/blocks at tt (plain ngspice, the kit loaded by .lib,
 #                the kit's HSPICE compatibility mode set in build/blocks/init/.spiceinit)
 #
@@ -17,7 +20,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= 2
 TYPICAL := powerup dc loadstep iq stability psrr ea_gain
 
-.PHONY: run test deps pytest signoff pending blocks clean
+.PHONY: run test deps pytest signoff pending blocks crossings clean
 
 deps: $(PY)
 $(PY):
@@ -34,8 +37,15 @@ run: deps
 pytest: deps
 	$(PY) -m pytest -q tests
 
+# every configuration in signoff/ but the locked limits, each into its own folder; all run, any failure fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: deps
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(JOBS) $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(JOBS) --out build/signoff/$$(basename $$config .toml) $$config \
+	    || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending: open items (rows not yet met, parts not yet built)"
@@ -58,5 +68,10 @@ blocks:
 	  (cd build/blocks/tt && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks/init timeout 600 ngspice -b $(CURDIR)/$$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' ) || exit 1; \
 	done
 
+# each block's shortest bench and the regulator's powerup, dc, stability and loadstep once at each
+# crossing of benches/crossings.toml (outside CI); table in build/crossings/table.md
+crossings: deps
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) benches/crossings.py 3
+
 clean:
-	rm -rf build/signoff build/blocks
+	rm -rf build/signoff build/blocks build/crossings
