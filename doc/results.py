@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Write the README's table of results from a sign-off run.
 
-    python3 doc/results.py RUN_LABEL [TABLE_MD] [README]
+    python3 doc/results.py RUN_LABEL [README]
 
-Reads the table that `signoff run signoff/erdlo.toml` leaves (TABLE_MD, by default
-build/signoff/erdlo/spec/table.md) and the locked rows (signoff/erdlo.limits.toml), and puts one
-line for every locked row between the README's markers, in the lock's order. The figures are
-signoff's, copied as printed; this script judges nothing. A row that the run did not report is
-written as not run, with its entry in signoff/pending. RUN_LABEL names the run (command, date,
-commit) and is written above the table. A table that is not signoff's (a header or a row that
-does not parse, a row that matches no locked row) stops the script with an error.
+Reads the table that `make signoff` leaves for each configuration (build/signoff/NAME/spec/table.md
+for erdlo, erdlo_ea and erdlo_div) with the rows of that configuration (the locked
+signoff/NAME.limits.toml, then the project's own rows of signoff/NAME.toml), and puts one line for
+every row between the README's markers, in that order. The figures are signoff's, copied as
+printed; this script judges nothing. A row that the run did not report is written as not run,
+with its entry in signoff/pending. RUN_LABEL names the run (command, date, commit) and is written
+above the table. A table that is not signoff's (a header or a row that does not parse, a row that
+matches no row of its configuration) stops the script with an error.
 """
 import re
 import sys
@@ -52,18 +53,40 @@ def limit_text(spec):
     return f"at most {spec['max']:g}"
 
 
-def render(specs, rows, label):
-    known = {spec["about"] for spec in specs}
-    stray = [about for about in rows if about not in known]
-    if stray:
-        raise ResultsError(f"rows that match no locked row: {stray}")
+CONFIGS = ["erdlo", "erdlo_ea", "erdlo_div"]
+
+
+def config_specs(name, root=Path(".")):
+    """The rows of one configuration: the locked ones, then the project's own."""
+    locked = tomllib.loads((root / f"signoff/{name}.limits.toml").read_text()).get("spec", [])
+    own = tomllib.loads((root / f"signoff/{name}.toml").read_text()).get("spec", [])
+    return locked + [dict(spec, own=True) for spec in own]
+
+
+def render(specs, rows, label, more=()):
+    """The README's block: the rows of erdlo (specs, rows), then those of each (name, specs, rows)
+    in more, whose names are prefixed with their configuration's."""
     out = [BEGIN, "", f"Run: {label}.", "",
            "| Row | Limit | Worst figure | Unit | Where | Status | Netlist |",
            "|---|---|---|---|---|---|---|"]
+    out += table_lines(specs, rows, "")
+    for name, more_specs, more_rows in more:
+        out += table_lines(more_specs, more_rows, f"{name}: ")
+    out += ["", END]
+    return "\n".join(out)
+
+
+def table_lines(specs, rows, prefix):
+    known = {spec["about"] for spec in specs}
+    stray = [about for about in rows if about not in known]
+    if stray:
+        raise ResultsError(f"rows that match no row of the configuration: {stray}")
+    out = []
     for spec in specs:
+        title = prefix + spec["name"] + (" (project row)" if spec.get("own") else "")
         row = rows.get(spec["about"])
         if row is None:
-            out.append(f"| {spec['name']} | {limit_text(spec)} | not run | {spec['unit']} | | "
+            out.append(f"| {title} | {limit_text(spec)} | not run | {spec['unit']} | | "
                        f"pending (signoff/pending) | |")
             continue
         status = row["Status"]
@@ -73,20 +96,20 @@ def render(specs, rows, label):
             verdict += ", pending (signoff/pending)"
         if "(stretch)" in status:
             verdict += "; a stretch row, it gates nothing"
-        out.append(f"| {spec['name']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "
+        out.append(f"| {title} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "
                    f"{row['Where']} | {verdict} | {netlist} |")
-    out += ["", END]
-    return "\n".join(out)
+    return out
 
 
 def main(argv):
     if len(argv) < 2:
         raise ResultsError(__doc__)
     label = argv[1]
-    table = Path(argv[2] if len(argv) > 2 else "build/signoff/erdlo/spec/table.md")
-    readme = Path(argv[3] if len(argv) > 3 else "README.md")
-    specs = tomllib.loads(Path("signoff/erdlo.limits.toml").read_text())["spec"]
-    block = render(specs, read_table(table.read_text()), label)
+    readme = Path(argv[2] if len(argv) > 2 else "README.md")
+    groups = [(name, config_specs(name),
+               read_table(Path(f"build/signoff/{name}/spec/table.md").read_text()))
+              for name in CONFIGS]
+    block = render(groups[0][1], groups[0][2], label, groups[1:])
     text = readme.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise ResultsError(f"{readme} needs one pair of markers")

@@ -36,3 +36,34 @@ def test_rows_copied_in_lock_order_and_missing_rows_pending():
 def test_garbled_tables_fail(bad):
     with pytest.raises(results.ResultsError):
         results.render(specs(), results.read_table(bad), "a run")
+
+
+OWN = {"name": "upstep_peak", "about": "Peak above the pre-step value on the up step",
+       "unit": "mV", "max": 100, "own": True}
+DIV = {"name": "div_vout", "about": "Output set by the divider ratio", "unit": "V",
+       "min": 1.764, "max": 1.836}
+DIV_TABLE = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+             "|---|---|---|---|---|---|---|---|\n"
+             "| Output set by the divider ratio | within 1.764 to 1.836 | 1.7981 | V | ss | 1.7981 "
+             "| 1.8017 | met on the schematic |\n")
+
+
+def test_project_rows_and_drawn_blocks_follow_the_locked_rows():
+    out = results.render(specs() + [OWN], results.read_table(CASE), "a run",
+                         [("erdlo_div", [DIV], results.read_table(DIV_TABLE))]).splitlines()
+    names = [line.split("|")[1].strip() for line in out
+             if line.startswith("| ") and not line.startswith("| Row")]
+    assert names[-2:] == ["upstep_peak (project row)", "erdlo_div: div_vout"]
+    assert "| 1.7981 | V | ss | met | schematic |" in out[-3]
+    assert "| not run |" in out[-4]
+
+
+def test_a_drawn_block_row_of_no_configuration_fails():
+    with pytest.raises(results.ResultsError):
+        results.render(specs(), results.read_table(CASE), "a run",
+                       [("erdlo_div", [OWN], results.read_table(DIV_TABLE))])
+
+
+def test_configurations_read_their_own_rows():
+    names = [s["name"] for s in results.config_specs("erdlo_div", ROOT)]
+    assert names == ["div_vout"]
