@@ -18,7 +18,7 @@ PY      := $(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 # ngspice runs side by side in signoff run, one thread each; .ci/run sets it to the cores it has, at most 8
 JOBS    ?= 2
-TYPICAL := powerup dc loadstep iq stability psrr ea_gain
+TYPICAL := powerup dc loadstep linestep iq stability psrr ea_gain
 
 .PHONY: run test deps pytest signoff pending blocks crossings clean
 
