@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs each block's shortest bench and the regulator's powerup, dc, stability and loadstep once at
+"""Runs each block's shortest bench and the regulator's powerup, dc, stability, loadstep and linestep once at
 every crossing of benches/crossings.toml, and writes build/crossings/table.md.
 
     python3 benches/crossings.py [JOBS]
@@ -38,9 +38,12 @@ REGULATOR = {
     "powerup": ({"cload": "50e-12"}, ["function", "startup"]),
     "dc": ({}, ["line_reg", "load_reg"]),
     "stability": ({"cload": "50e-12"}, ["phase_margin"]),
-    "loadstep": ({"cload": "0"}, ["recovery", "undershoot"]),
+    "loadstep": ({"cload": "0"}, ["recovery", "undershoot", "upstep_peak"]),
+    "linestep": ({"cload": "0", "iload": "20e-3"}, ["line_step_peak", "line_step_recovery"]),
 }
 SUPPLY = {("ss_rc_low", "stability"): 3.6}
+# the line-step bench sets VBAT itself and takes no --at vdd
+OWN_SUPPLY = {"linestep"}
 FIGURE = re.compile(r"^([a-z_0-9.]+) += +(\S+)")
 
 
@@ -86,7 +89,9 @@ def block(case, bench):
 def regulator(case, bench):
     process, rc, temp, vdd = CROSSINGS[case]
     at, rows = REGULATOR[bench]
-    at = dict(at, temp=str(temp), vdd=str(SUPPLY.get((case, bench), vdd)))
+    at = dict(at, temp=str(temp))
+    if bench not in OWN_SUPPLY:
+        at["vdd"] = str(SUPPLY.get((case, bench), vdd))
     out = f"build/crossings/regulator/{case}_{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", case, "-j", "1", "--out", out]
     command += [w for k, v in sorted(at.items()) for w in ("--at", f"{k}={v}")]

@@ -56,9 +56,9 @@ XMn4 OUT vcn n4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 nf=1 ad=4.64 as=4.64 p
 XCcp f2 VOUT sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 * 2.6 pF into n4: the share that pulls OUT down when VOUT falls, and most of the loop's Cc
 XCcn n4 VOUT sky130_fd_pr__cap_mim_m3_1 w=35.91 l=35.91
-* 1.0 pF from VBAT into n4 pulls OUT up while VBAT rises: it supplies what the f2 share and the
+* 1.4 pF from VBAT into n4 pulls OUT up while VBAT rises: it supplies what the f2 share and the
 * pass device's gate-drain capacitance draw from OUT on a supply step
-XCline n4 VBAT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCline n4 VBAT sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 * TRANSIENT PULL-DOWN OF OUT
 * Cq couples VOUT onto the sensor's gate gq, which rests just under conduction at the replica's
