@@ -491,3 +491,17 @@ Seen: the first divider bench (an .op with the amplifier and the bias as FB's lo
 by the transient fallback at some corner of the 180 runs (signoff run signoff/erdlo_div.toml).
 Why: the self-biased loads have no dependable Newton point. Fix: vout_set is read at the end of a
 100 us power-up.
+
+## Line step past 90 mV at fast MOS with slow passives
+Seen: the 2.1 -> 2.7 V step at 20 mA, 0 pF moved VOUT by 90.3 mV at fast MOS with high res and
+cap, 120 C (make crossings at 0fcb567), against 76.2 mV at the ff sign-off corner (low res and
+cap). The other three steps there read 46 to 66 mV. Why: the high MIM corner makes Cc's f2 share
+draw more from OUT on a rising supply, while the 1.0 pF from VBAT into n4 that supplies it is
+scaled by the same corner, and at 2.1 V the pass device's gate-drain capacitance is at its
+largest. Tried: 1.2, 1.4, 1.6 and 1.8 pF from VBAT into n4. Result: the worst line step over tt,
+ss, ff and both passive crossings fell to 87.3, 84.1, 82.2 and 80.0 mV, and the phase margin's
+minimum rose from 49.7 to 50.1, 50.5, 50.8 and 51.2 deg (ss, -40 C, 3.6 V, 50 pF), but the
+stretch undershoot grew from 623 to 657 mV at 1.4 pF and 689 mV at 1.8 pF, because the VBAT
+capacitor shares n4 with Cc's n4 share and divides down what a fall of VOUT puts on n4. Taken:
+1.4 pF. The crossing is kept as the corner ff_rc_high of signoff/erdlo.toml, so every row that
+names no corners is judged there in CI.
