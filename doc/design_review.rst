@@ -67,7 +67,7 @@ Findings
        climb back through Cc take about 5 us against the 5 us limit
      - serious
      - A transient pull-down of VG is in the first cut, and the transient budget is stated at
-       ss, -40 C.
+       ss, -40 C. Its current is bounded since D1.
      - loadstep at ss, -40 C, 2.1 V with 0 and 50 pF, and the pull-down's current there; row
        recovery
      - Recovery fixed; undershoot open (signoff/pending, undershoot)
@@ -106,41 +106,51 @@ Findings
      - loadstep, 0.1 -> 20 mA, 100 ns edge, ss, 120 C, 3.6 V, 50 pF: VOUT peaks at 2.505 V
        26 ns into the edge, and no printed figure reads the up step's peak
      - serious
-     - The VG pull-down's charge is bounded, so that VG never passes the level that the load
-       has reached. loadstep prints the up step's peak.
-     - loadstep, upstep_peak_mv; project row upstep_peak <= 100 mV
-     - Open, fix being built
+     - The VG pull-down's current limit MSL is cut from W = 200 to W = 4 (8 vbp units), so
+       that VG follows the 100 ns edge instead of running ahead of it, and Rq from 50 to
+       30 kOhm. loadstep prints the up step's peak.
+     - loadstep, upstep_peak_mv; project row upstep_peak <= 100 mV at every corner;
+       tests/test_post.py on tests/cases/loadstep_rise and loadstep_rise_late
+     - Fixed
    * - D2
      - VBAT 3.6 -> 3.0 -> 3.6 V with 1 us edges at tt, 20 mA: VOUT moves by -169 / +281 mV
        and qrst rises, and no printed figure reads it
      - serious
-     - The pass gate is driven from VBAT at high frequency, and the phase margin is checked
-       again.
+     - None by a capacitor from VBAT to VG: VG already follows VBAT through the pass device's
+       own gate-source capacitance, and the missing charge is Cc x dVBAT/dt, drawn through f2.
+       Cc is split between f2 (0.8 pF) and n4 (2.6 pF), which VBAT does not move, and 1.4 pF
+       from VBAT into n4 supplies what the f2 share and the pass device's gate-drain
+       capacitance draw. The phase margin was checked again.
      - benches/linestep.sp (0.6 V in 1 us, both directions, 0.1 and 20 mA), line_peak_mv and
-       line_rec_us; project rows line_step_peak <= 90 mV and line_step_recovery <= 5 us
-     - Open, fix being built
+       line_rec_us; project rows line_step_peak <= 90 mV and line_step_recovery <= 5 us;
+       tests/test_post.py on tests/cases/linestep_ok and linestep_ringing; row phase_margin
+     - Fixed
    * - D3
      - stability, ss, 120 C, 3.6 V, 50 pF: 0.2 mA reads 51.5 deg and 0.5 mA 53.4 deg, below
        the printed minimum, because the bench does not run those loads
      - moderate
      - The bench's loads are 0.1, 0.2, 0.5, 1 and 20 mA.
-     - stability, row phase_margin
-     - Open, fix being built
+     - stability, row phase_margin; tests/test_post.py on tests/cases/stability_ok, whose
+       lowest margin is at 0.2 mA
+     - Fixed
    * - D4
      - 17 operating points of stability, psrr and ea_gain were found only by the transient
        fallback, and stability fails at ss MOS with low res and cap, -40 C, 3.6 V
      - moderate
-     - Each AC bench's operating point is the regulator's settled state, checked against a
-       long transient in the bench's log. The failing crossing is kept as a case.
-     - stability, psrr and ea_gain logs; the crossing as a case of signoff/erdlo.toml
-     - Open, fix being built
+     - Each AC bench powers up in a 300 us transient, sets every net of the regulator as a
+       .nodeset from its last values (benches/settle.inc, typed out by benches/settle.py) and
+       lets Newton solve from there. The log prints VOUT, VG and the bias core's current at the
+       operating point and at the end of the power-up, and the bench gives no figure where they
+       differ. The failing crossing is the corner ss_rc_low of signoff/erdlo.toml.
+     - stability, psrr and ea_gain logs; corner ss_rc_low; tests/test_settle.py
+     - Fixed
    * - D5
      - dc, tt, 27 C, 3.0 V: load_reg = 0.0032 mV/mA is judged not measured, as if a unit
        prefix were missing
      - minor
      - The dc bench's entry lists load_reg and line_reg in as_printed.
      - dc, rows load_reg and line_reg
-     - Open, fix being built
+     - Fixed
    * - D6
      - The error budget does not say that the kit's MOS mismatch is threshold only; erdlo_div
        says four units; erdlo_pass quotes a 2.5 uA minimum load
@@ -312,8 +322,8 @@ C4
    27ccee6.
 
 D1 to D5
-   The cases were rerun from a clone of 4555cfb with ``signoff sim``, and the figures are those
-   runs'.
+   The cases were rerun from a clone of 4555cfb with ``signoff sim``, and the figures in this
+   list are those runs'. The figures after the fixes follow the list.
 
    - D1: VOUT falls to 1.32 V, then peaks at 2.505 V 26 ns into the edge and stays above 1.9 V
      for about 0.37 us (the bench's own loadstep.dat between 130 and 150 us). tt, 120 C, 3.6 V
@@ -336,6 +346,31 @@ D1 to D5
      too small".
    - D5: the case is ``signoff sim signoff/erdlo.toml dc --corner tt --at vdd=3.0 --at temp=27
      --samples 0``. Better regulation will reach the same judgement at every point.
+
+   After the fixes, from the whole sign-off run ``make test`` in ``.ci/run`` on a fresh clone of
+   commit 8e6383e (SIGNOFF OPEN, schematic netlists, the corners tt, ss, ff, ss_rc_low and
+   ff_rc_high, read from its run folders), unless a line says otherwise:
+
+   - D1: upstep_peak_mv 41.2 to 93.5 mV over the 40 load-step runs (worst ss_rc_low, 120 C,
+     3.6 V, 0 pF), against 204 to 705 mV before (the same bench on the cells of bf22117). The
+     pull-down peaks at 9.1 to 32.1 uA on OUT (ipd_peak_ua). Recovery reads 1.21 to 3.41 us.
+     The cost is on the stretch undershoot, 331 to 657 mV (318 to 608 before), and on the
+     down step's overshoot, 263 to 489 mV (260 to 441 before); doc/failures.md has the attempts.
+   - D2: line_peak_mv 19.5 to 84.1 mV and line_rec_us 0.32 to 2.39 us over the four steps at 0.1
+     and 20 mA, 0 and 50 pF (worst ff_rc_high, 20 mA, 50 pF, the 2.1 -> 2.7 V step). At tt,
+     20 mA, 0 pF the 3.0 -> 3.6 -> 3.0 V steps read 31.9 / 25.6 mV, against +281 / -169 mV
+     before, and the 2.1 -> 2.7 V step 57.1 mV. A first cut with 1.0 pF from VBAT into n4 read 90.3 mV at the crossing ff_rc_high
+     (doc/crossings.md), which is why that crossing is now a corner. Phase margin after the
+     change: 50.5 deg at worst (below), psrr 72.9 dB at worst.
+   - D3: ss, 120 C, 3.6 V, 50 pF reads 59.0 / 53.0 / 52.0 / 56.9 / 83.1 deg at 0.1 / 0.2 / 0.5 /
+     1 / 20 mA, and ss, -40 C, 3.6 V, 50 pF 53.1 / 50.5 / 53.9 / 60.6 / 84.2 deg. The row's worst
+     is 50.5 deg over 200 values, at 0.2 mA.
+   - D4: no operating point of stability, psrr or ea_gain in that run used gmin stepping, source
+     stepping or the transient fallback (the run folders' logs, searched for them). VOUT and VG at
+     the operating point equal the power-up's within 10 uV, and the bias current within its
+     printed digits. At ss_rc_low every row is met, the phase margin at 57.0 deg at worst.
+   - D5: the review's command, rerun at 8e6383e, reads load_reg = 0.00329 mV/mA and judges it
+     met; over the row, 0.0042 to 0.060 mV/mA.
 
 D6
    The kit's MOS mismatch was read in

@@ -64,19 +64,20 @@ def config_specs(name, root=Path(".")):
 
 
 def render(specs, rows, label, more=()):
-    """The README's block: the rows of erdlo (specs, rows), then those of each (name, specs, rows)
-    in more, whose names are prefixed with their configuration's."""
+    """The README's block: the rows of erdlo (specs, rows), then those of each drawn block's
+    configuration (name, specs, rows) in more, whose names are prefixed with their configuration's.
+    A drawn block's row is judged on its extracted netlist, so a schematic figure leaves it open."""
     out = [BEGIN, "", f"Run: {label}.", "",
            "| Row | Limit | Worst figure | Unit | Where | Status | Netlist |",
            "|---|---|---|---|---|---|---|"]
     out += table_lines(specs, rows, "")
     for name, more_specs, more_rows in more:
-        out += table_lines(more_specs, more_rows, f"{name}: ")
+        out += table_lines(more_specs, more_rows, f"{name}: ", drawn=True)
     out += ["", END]
     return "\n".join(out)
 
 
-def table_lines(specs, rows, prefix):
+def table_lines(specs, rows, prefix, drawn=False):
     known = {spec["about"] for spec in specs}
     stray = [about for about in rows if about not in known]
     if stray:
@@ -94,6 +95,8 @@ def table_lines(specs, rows, prefix):
         verdict = status.split(" on the ")[0].replace(" (stretch)", "")
         if verdict != "met":
             verdict += ", pending (signoff/pending)"
+        elif drawn and netlist != "layout":
+            verdict += " on the schematic, open until the block is drawn and extracted (signoff/pending)"
         if "(stretch)" in status:
             verdict += "; a stretch row, it gates nothing"
         out.append(f"| {title} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "

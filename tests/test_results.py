@@ -54,7 +54,8 @@ def test_project_rows_and_drawn_blocks_follow_the_locked_rows():
     names = [line.split("|")[1].strip() for line in out
              if line.startswith("| ") and not line.startswith("| Row")]
     assert names[-2:] == ["upstep_peak (project row)", "erdlo_div: div_vout"]
-    assert "| 1.7981 | V | ss | met | schematic |" in out[-3]
+    assert ("| 1.7981 | V | ss | met on the schematic, open until the block is drawn and extracted "
+            "(signoff/pending) | schematic |") in out[-3]
     assert "| not run |" in out[-4]
 
 
