@@ -59,13 +59,15 @@ test: deps
 blocks:
 	@mkdir -p build/blocks/init
 	@printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/blocks/init/.spiceinit
-	@for corner in tt; do \
+	@for corner in tt tt_mm; do \
 	  mkdir -p build/blocks/$$corner; \
 	  printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp 27\n.param vdd=3.0\n' $$corner > build/blocks/$$corner/kit.spice; \
 	done
+	@# a mismatch deck (NAME_mm.sp) needs the kit's mismatch section
 	@for deck in benches/blocks/*.sp; do \
-	  echo "== $$deck"; \
-	  (cd build/blocks/tt && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks/init timeout 600 ngspice -b $(CURDIR)/$$deck 2>&1 | grep -E '^[a-z_0-9]+ += ' ) || exit 1; \
+	  case $$deck in *_mm.sp) corner=tt_mm ;; *) corner=tt ;; esac; \
+	  echo "== $$deck ($$corner)"; \
+	  (cd build/blocks/$$corner && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks/init timeout 600 ngspice -b $(CURDIR)/$$deck 2>&1 | grep -E '^[a-z_0-9.]+ += ' ) || exit 1; \
 	done
 
 # each block's shortest bench and the regulator's powerup, dc, stability and loadstep once at each

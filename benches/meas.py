@@ -5,7 +5,7 @@ frequency column, then one column a vector, names on the first line);
 benches/post.py reads them with read_table and prints the figures that the
 locked rows read, as `name = value` lines.
 
-Definitions (doc/review.md, R1):
+Definitions (doc/design_review.rst, R1):
 - A start or recovery time runs from an event (VBAT crossing 2.1 V, an EN
   edge, a load edge) to the last entry into a band that holds to the end of
   the window. A signal outside the band at the window's end has no entry and

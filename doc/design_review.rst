@@ -384,11 +384,12 @@ D6
    - The EN Schmitt's trip points are quoted from a new block bench, a 2 ms triangle on EN
      (benches/blocks/bias_en_tb.sp, at 816e1c4): 0.639 / 0.333 x VBAT rising / falling at tt,
      27 C, 3.0 V, 0.642 / 0.306 at ss, -40 C, 2.1 V and 0.615 / 0.354 at ff, 120 C, 3.6 V.
-     bias_tb's DC sweeps print the two in reverse (en_up_rel 0.33, en_dn_rel 0.61 at tt), so
-     its EN figures are not quoted.
+     bias_tb's DC sweeps printed the two in reverse (en_up_rel 0.33, en_dn_rel 0.61 at tt),
+     because a DC sweep does not follow the hysteresis, so that sweep has left bias_tb.
    - The divider's 40-sample mismatch run (benches/blocks/out_div_mm.sp, tt_mm, at bf22117)
      gives sigma 0.38 mV at VOUT and a mean of 0.04 mV, against the hand estimate of 0.50 mV.
-     Under ``make blocks`` the deck gets tt without mismatch and prints a sigma of zero.
+     ``make blocks`` now gives a mismatch deck (NAME_mm.sp) the kit's tt_mm section: 0.381 mV
+     and 0.04 mV at 8e6383e's cells.
    - The sink's shutdown empties 50 pF to 10 % in 3.1 us (tt), 5.4 us (ss, -40 C, 2.1 V) and
      3.3 us (ff, 120 C, 3.6 V), and its gate dips to -493, -360 and -446 mV
      (benches/blocks/out_sink_off.sp, at bf22117). The text that quoted 3.3 to 9.5 us and

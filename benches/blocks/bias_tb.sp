@@ -103,19 +103,6 @@ let vqfg_off = v(vqfg)
 let qrst_off = v(qrst)
 let ena_off = v(ena)
 let enb_off = v(enb)
-* EN swept up and down for the Schmitt's trip points
-let vdd_v = v(vbat)
-let half_v = v(vbat)/2
-set vddv = $&vdd_v
-set halfv = $&half_v
-dc ven 0 $vddv 5m
-meas dc en_th_up find v(en) when v(ena)=$halfv rise=1
-let en_up_rel = en_th_up/$vddv
-set enup = $&en_up_rel
-dc ven $vddv 0 -5m
-meas dc en_th_dn find v(en) when v(ena)=$halfv fall=1
-let en_dn_rel = en_th_dn/$vddv
-set endn = $&en_dn_rel
 echo "corner results (erdlo_bias, bias_tb)"
 print op1.ib op1.ib_a op1.ib_r op1.i_vcn op1.i_vcp op1.i_vqfg op1.i_startup op1.i_total
 print op1.vbn_v op2.vbn_rep op2.dvbn_mv op1.vbp_v op2.vbp_rep op2.dvbp_mv
@@ -123,7 +110,5 @@ print op1.vcn_v op2.vcn_rep op2.dvcn_mv op1.vcp_v op2.vcp_rep op2.dvcp_mv op1.vq
 print op1.ena_v op1.enb_v op1.qrst_v op1.vx
 print op1.hr_mnb op1.hr_mncb op1.hr_mpb op1.hr_mpcb op1.hr_mna op1.hr_mnca op1.hr_mpa op1.hr_mpca op1.hr_mp3 op1.hr_mn4 op1.hr_mnc4 op1.hr_tail
 print op3.i_shutdown op3.vbn_off op3.vbp_off op3.vcn_off op3.vcp_off op3.vqfg_off op3.qrst_off op3.ena_off op3.enb_off
-echo "en_up_rel = $enup"
-echo "en_dn_rel = $endn"
 .endc
 .end
