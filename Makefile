@@ -7,6 +7,8 @@
 #                on each is signed off.
 #   make crossings  each block's shortest bench and four regulator benches at the crossings of the
 #                ranges (benches/crossings.toml), outside CI; exits 1 if a run fails or a figure is missing
+#   make layout  the drawn blocks' GDS from their scripts in layout/ (Magic's device generators),
+#                into build/layout
 #   make blocks  the block benches of benches/blocks at tt (plain ngspice, the kit loaded by .lib,
 #                the kit's HSPICE compatibility mode set in build/blocks/init/.spiceinit)
 #
@@ -20,7 +22,7 @@ PDK_ROOT ?= /opt/pdk
 JOBS    ?= 2
 TYPICAL := powerup dc loadstep linestep iq stability psrr ea_gain
 
-.PHONY: run test deps pytest signoff pending blocks crossings clean
+.PHONY: run test deps pytest signoff pending layout blocks crossings clean
 
 deps: $(PY)
 $(PY):
@@ -34,13 +36,25 @@ run: deps
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$b --corner tt || exit 1; \
 	done
 
+# LAYOUT
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && timeout 600 $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
 pytest: deps
 	$(PY) -m pytest -q tests
 
 # every configuration in signoff/ but the locked limits, each into its own folder; all run, any failure fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: deps
+signoff: deps layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(JOBS) --out build/signoff/$$(basename $$config .toml) $$config \
@@ -76,4 +90,4 @@ crossings: deps
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) benches/crossings.py 3
 
 clean:
-	rm -rf build/signoff build/blocks build/crossings
+	rm -rf build/signoff build/blocks build/crossings build/layout
