@@ -505,3 +505,19 @@ stretch undershoot grew from 623 to 657 mV at 1.4 pF and 689 mV at 1.8 pF, becau
 capacitor shares n4 with Cc's n4 share and divides down what a fall of VOUT puts on n4. Taken:
 1.4 pF. The crossing is kept as the corner ff_rc_high of signoff/erdlo.toml, so every row that
 names no corners is judged there in CI.
+
+## Divider MIMs drawn on top of the resistor row
+Seen: the first extraction of erdlo_div found one MIM where the schematic has two (parallel ones
+as one), five nets against three, and no capacitor plate on any port (signoff extract
+signoff/erdlo_div.toml, on the first draft of layout/erdlo_div.tcl). Why: the kit's Magic
+generators for res_high_po and cap_mim_m3_1 set the box to the origin before they draw, so every
+device lands at (0, 0) whatever the box. All three MIM columns were drawn over the resistor row.
+Fix: each MIM column is drawn at the origin and moved to its place (select area, move to) before
+the next one is drawn, and the resistor row is drawn last, where it stays.
+
+## A MIM column cut through another on its way
+Seen: next, three MIMs in the layout against two, and a top plate on no port (net@(66.46,11.3)).
+Why: Cff was moved in two steps, east and then south. Its stop after the first step lay on
+column B's two Cb units, and the second step took their paint with it, so the middle of both
+plates was gone. Fix: each column goes to its place in one `move to`. The same run then gave
+28 devices and 3 ports matched, no DRC violation, and div_vout met (commit 65e67ee).
