@@ -70,7 +70,7 @@ foreach load 0 0.1m 20m
   if settled
     ac lin 1 1m 1m
     let vb = mag(v(vgb))
-    let g = db(mag(v(vga) / (v(xdut.vref_a) - v(xdut.fb_a))))
+    let g = db(mag(v(vga) / (v(xdut.vrs) - v(xdut.fb))))
     if vb gt 0.01
       echo "ea_gain: loop open at the AC operating point at $load, |v(vgb)| = $&vb"
       echo "gain_db = nan"

@@ -22,15 +22,8 @@ Rw_refb VREF vref_b 5
 Cw_fbb  fb_b VSS 10f
 
 * ERROR AMPLIFIER
-xea VBAT VSS vref_a fb_a VGA vout_s vbn vbp vcp vcn enea erdlo_ea
-* amplifier wire loads
-Rw_refa vrs vref_a 5
-Cw_refa vref_a VSS 10f
-Rw_fba  fb   fb_a   5
-Cw_fba  fb_a VSS 10f
-Cw_vga  VGA  VSS 30f
-* Cc strap to VOUT
-Rw_cc   VOUT vout_s 2
+* drawn: its wiring comes with its extracted netlist
+xea VBAT VSS vrs fb VGA VOUT vbn vbp vcp vcn enea erdlo_ea
 
 * PASS DEVICE
 xpass vbat_p vg_p vout_p erdlo_pass
@@ -42,12 +35,8 @@ Rw_drn  vout_p VOUT   0.1
 Cw_drn  vout_p VSS    150f
 
 * DIVIDER
-* Kelvin sense at VOUT
-xdiv vout_d fb VSS erdlo_div
-* sense line and FB
-Rw_sense VOUT vout_d 5
-Cw_sense vout_d VSS 20f
-Cw_fb    fb     VSS 20f
+* drawn: its wiring comes with its extracted netlist
+xdiv VOUT fb VSS erdlo_div
 
 * SINK
 xsink vout_k VSS vqfg enb qrst ena erdlo_sink

@@ -92,14 +92,20 @@ proc tie {i side name} {
 # SERIES CONNECTIONS
 # unit p sits in column 5 g + p; its segment g + 1 joins segment g at the top for even g, at the bottom for odd g
 set units {b1 1 t 2 b2 3}
+# Each junction is labelled with the schematic's net name, so that the extracted netlist keeps it.
+set junction {t {t[expr {$g + 1}]} b1 {b1_[expr {7 - $g}]} b2 {b2_[expr {$g + 1}]}}
 dict for {name p} $units {
     for {set g 0} {$g < 7} {incr g} {
         set side [expr {$g % 2 ? "bottom" : "top"}]
         set a [expr {5 * $g + $p}]
         set b [expr {$a + 5}]
+        set y [dict get [set $side] $name]
         tie $a $side $name
         tie $b $side $name
-        track [dict get [set $side] $name] [column_x $a] [column_x $b]
+        track $y [column_x $a] [column_x $b]
+        set x [expr {([column_x $a] + [column_x $b]) / 2.0}]
+        box ${x}um ${y}um ${x}um ${y}um
+        label [subst [dict get $junction $name]] c metal2
     }
 }
 
@@ -120,6 +126,8 @@ tie 1 bottom rmid
 tie 3 bottom rmid
 tie 38 bottom vss
 track -48 [column_x 1] [column_x 3]
+box [column_x 2]um -48um [column_x 2]um -48um
+label rmid c metal2
 
 # guard ring to the VSS tracks
 foreach x [list -$ring_x $ring_x] {

@@ -521,3 +521,13 @@ Why: Cff was moved in two steps, east and then south. Its stop after the first s
 column B's two Cb units, and the second step took their paint with it, so the middle of both
 plates was gone. Fix: each column goes to its place in one `move to`. The same run then gave
 28 devices and 3 ports matched, no DRC violation, and div_vout met (commit 65e67ee).
+
+## Extracted nets without names
+Seen: with the drawn divider in erdlo.toml, every stability run stopped on ".nodeset syntax
+error" after "Nodeset on non-existent node - xdut.xdiv.t1" (signoff sim signoff/erdlo.toml
+stability --corner tt). Why: Magic names an unlabelled net by its position (net_n35_67_39_92),
+so the inner nets of an extracted block are not the schematic's, and benches/settle.inc sets a
+nodeset on each schematic net. Fix: every inner net of a drawn block is labelled on metal with
+the schematic's name (layout/erdlo_div.tcl labels its 21 segment junctions and rmid), and the
+extracted netlist keeps the names. The same run then solved at every point with each operating
+point equal to its power-up, 55.4 deg worst.
