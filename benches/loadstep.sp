@@ -11,17 +11,18 @@ Vil vout vl 0
 * 0.1 mA from 100 us, after the start
 Iload vl 0 pwl(0 0 100u 0 101u 0.1m 130u 0.1m 130.1u 20m 150u 20m 150.1u 0.1m)
 CL vout 0 {cload}
-xdut vbat vss vout vref en erdlo
+* the loop's gate net is joined through a meter, so ipd is the amplifier's net pull-down current on VG
+Vpd vgb vga 0
+xdut vbat vss vout vref en vga vgb erdlo_loop
 .tran 10n 170.1u 0 50n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* ipd is the drain current of the amplifier's VG pull-down device
-save v(vout) vil#branch vgnd#branch @m.xdut.x1.xea.xmo.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) vil#branch vgnd#branch vpd#branch
 run
-let ipd = @m.xdut.x1.xea.xmo.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ipd = i(vpd)
 wrdata loadstep.dat v(vout) i(vil) i(vgnd) ipd
 .endc
 .end

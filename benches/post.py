@@ -105,8 +105,8 @@ def loadstep(folder):
     that holds to the plateau's end; undershoot_mv below the value before the up step;
     upstep_peak_mv, the highest VOUT over the up step's plateau above that same value (negative
     if VOUT never rises above it); overshoot_mv above the 20 mA settled value; ignd_ua, the ground
-    current at the end of each plateau; ipd_peak_ua and ipd_idle_ua, the drain current of the
-    amplifier's VG pull-down device at its peak in the up step and at idle before it."""
+    current at the end of each plateau; ipd_peak_ua and ipd_idle_ua, the current that the
+    amplifier draws from the pass gate, at its peak in the up step and at idle before it."""
     t, vout, il, ignd, ipd = _columns(folder, "loadstep.dat", "time", "v(vout)", "i(vil)",
                                       "i(vgnd)", "ipd")
     ups = _load_edges(t, il, "up")
