@@ -7,6 +7,9 @@ XM1a f1 FB   tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 p
 XM1b f1 FB   tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2a f2 VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2b f2 VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* row ends, so that every unit of the pair has a gate on each side
+XMdl VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMdr VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TAIL
 * 6 uA from six copies of the vbn unit (W=16 L=4 per Ib); Vdsat 0.06 to 0.1 V under a tail node
@@ -41,9 +44,12 @@ XMc1 c1  vcp f1 f1 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=4
 XMc2 OUT vcp f2 f2 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS MIRROR
-* 80 um2 at W/L = 1.25, strong inversion: 0.78 mV at VOUT (budget line 3)
-XMn1 n3 c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMn2 n4 c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 80 um2 a side at W/L = 1.25, strong inversion: 0.78 mV at VOUT (budget line 3); two units a side
+* for a common-centroid ABBA
+XMn1a n3 c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMn1b n3 c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMn2a n4 c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMn2b n4 c1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * wide-swing cascodes, W/L = 8 in weak inversion, so OUT swings down to about 0.3 V
 XMn3 c1  vcn n3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMn4 OUT vcn n4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
