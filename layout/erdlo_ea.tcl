@@ -1,0 +1,472 @@
+# PAINT HELPERS
+# Coordinates are in um. Vias are painted last, because painting a wire over a via could
+# replace the cut.
+set vias {}
+
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc via {kind x y} {
+    lappend ::vias [list $kind $x $y]
+}
+
+proc paint_vias {} {
+    foreach v $::vias {
+        lassign $v kind x y
+        switch $kind {
+            mcon { pad m1 $x $y 0.23 0.29; pad mcon $x $y 0.17 0.17 }
+            via1 { pad m1 $x $y 0.32 0.32; pad m2 $x $y 0.32 0.32; pad via1 $x $y 0.26 0.26 }
+            via2 { pad m2 $x $y 0.5 0.5; pad m3 $x $y 0.6 0.6; pad via2 $x $y 0.28 0.28 }
+            via3 { pad m3 $x $y 0.6 0.6; pad m4 $x $y 0.6 0.6; pad via3 $x $y 0.32 0.32 }
+        }
+    }
+}
+
+# DEVICE CELLS
+# Each device is drawn once at the origin in its own cell, which is kept in memory only. Gates are contacted on one side only,
+# so that the source and drain strips leave the device on the other side.
+proc mos {cell kind w l nf gate} {
+    set type [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
+    set up [expr {$gate eq "up"}]
+    load $cell -silent
+    set p [dict merge [sky130::${type}_defaults] \
+        [list w $w l $l nf $nf topc $up botc [expr {!$up}] guard 1]]
+    sky130::${type}_draw $p
+    set bbox [property FIXED_BBOX]
+    # the diffusion sits off centre by s, away from the gate contact; c is the gate bar above it
+    set s [expr {$kind eq "n" ? 0.155 : 0.18}]
+    set c [expr {$kind eq "n" ? 0.275 : 0.32}]
+    set ::cells($cell) [dict create kind $kind w $w l $l nf $nf up $up s $s c $c \
+        hw [expr {[lindex $bbox 2] * 0.005}] hh [expr {[lindex $bbox 3] * 0.005}]]
+}
+
+proc mim {cell side} {
+    load $cell -silent
+    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $side l $side]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+}
+
+proc resistor {cell l} {
+    load $cell -silent
+    set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $l hv_guard 1]]
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $p
+}
+
+# PLACEMENT
+# PMOS neighbours of equal height share the guard ring strip between them: they are placed
+# ring centre line on ring centre line. Rings of unequal height are kept 0.41 um apart instead,
+# because each cell cuts its own contacts into the shared strip, and so are all NMOS rings,
+# because the HVNTM of two NMOS sharing a strip would be 0.68 um apart (hvntm.2 wants 0.7).
+proc place {name cell x y {orient ""}} {
+    load erdlo_ea
+    box 0um 0um 0um 0um
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+    }
+    set ::inst($name) [list $cell [grid $x] [grid $y]]
+}
+
+# a row from its left ring line; top-aligned rows give the ring's top line, the others its bottom
+proc row {x0 yline align names cellnames} {
+    set x $x0
+    set last ""
+    foreach name $names cell $cellnames {
+        set hw [dict get $::cells($cell) hw]
+        set hh [dict get $::cells($cell) hh]
+        if {$last ne "" && ([dict get $::cells($cell) kind] eq "n" || $hh != [dict get $::cells($last) hh])} {
+            set x [expr {$x + 0.7}]
+        }
+        set x [expr {$x + $hw}]
+        set y [expr {$align eq "top" ? $yline - $hh : $yline + $hh}]
+        place $name $cell $x $y
+        set x [expr {$x + $hw}]
+        set last $cell
+    }
+    return $x
+}
+
+proc geo {name key} {
+    return [dict get $::cells([lindex $::inst($name) 0]) $key]
+}
+
+# TRACKS AND STRAPS
+# Each net crosses a row's channel on a metal2 track; devices reach it with metal1 straps.
+# A track is drawn at the end from its leftmost to its rightmost contact.
+proc tracks {y0 pitch names} {
+    set y $y0
+    foreach name $names {
+        set ::track($name) $y
+        set ::reach($name) {}
+        set y [expr {$y - $pitch}]
+    }
+    return [expr {$y + $pitch}]
+}
+
+proc touch {track x} {
+    lappend ::reach($track) $x
+    via via1 $x $::track($track)
+}
+
+proc strap {x y1 track} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $::track($track)
+    touch $track $x
+}
+
+proc strip_x {name k} {
+    lassign $::inst($name) cell x y
+    set nf [geo $name nf]
+    return [expr {$x + ($k - $nf / 2.0) * ([geo $name l] + 0.29)}]
+}
+
+proc finger_x {name j} {
+    return [expr {([strip_x $name $j] + [strip_x $name [expr {$j + 1}]]) / 2.0}]
+}
+
+# source or drain strip k to a track
+proc sd {name k track} {
+    lassign $::inst($name) cell x y
+    set edge [expr {[geo $name w] / 2.0 + [geo $name s]}]
+    set inside [expr {min(0.3, [geo $name w] / 2.0)}]
+    if {[geo $name up]} {
+        set y1 [expr {$y - $edge + $inside}]
+    } else {
+        set y1 [expr {$y + $edge - $inside}]
+    }
+    strap [strip_x $name $k] $y1 $track
+}
+
+proc sd_even {name track} {
+    for {set k 0} {$k <= [geo $name nf]} {incr k 2} { sd $name $k $track }
+}
+
+proc sd_odd {name track} {
+    for {set k 1} {$k <= [geo $name nf]} {incr k 2} { sd $name $k $track }
+}
+
+# gate bar of every finger joined, strapped from the middle finger
+proc gate_y {name} {
+    lassign $::inst($name) cell x y
+    set offset [expr {[geo $name w] / 2.0 - [geo $name s] + [geo $name c]}]
+    return [expr {[geo $name up] ? $y + $offset : $y - $offset}]
+}
+
+proc gate {name track} {
+    set nf [geo $name nf]
+    set yg [gate_y $name]
+    set half [expr {[geo $name l] / 2.0 - 0.02}]
+    if {$nf > 1} {
+        rect m1 [expr {[finger_x $name 0] - $half}] [expr {$yg - 0.115}] \
+            [expr {[finger_x $name [expr {$nf - 1}]] + $half}] [expr {$yg + 0.115}]
+    }
+    strap [finger_x $name [expr {$nf / 2}]] $yg $track
+}
+
+# guard ring tied below the middle finger, on the source and drain side
+proc ring_y {name} {
+    lassign $::inst($name) cell x y
+    set hh [geo $name hh]
+    return [expr {[geo $name up] ? $y - $hh : $y + $hh}]
+}
+
+proc tie {name track} {
+    set x [finger_x $name [expr {[geo $name nf] / 2}]]
+    via mcon $x [ring_y $name]
+    strap $x [ring_y $name] $track
+}
+
+# vertical metal1 spine at x joining the tracks of one net
+proc spine {x names} {
+    set ys {}
+    foreach name $names {
+        touch $name $x
+        lappend ys $::track($name)
+    }
+    rect m1 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+# metal2 track up to metal4 for a MIM's top plate
+proc stack {x track} {
+    lappend ::reach($track) $x
+    via via2 $x $::track($track)
+    via via3 $x $::track($track)
+}
+
+proc draw_tracks {} {
+    foreach name [array names ::track] {
+        if {[llength $::reach($name)] == 0} continue
+        set x1 [expr {[tcl::mathfunc::min {*}$::reach($name)] - 0.16}]
+        set x2 [expr {[tcl::mathfunc::max {*}$::reach($name)] + 0.16}]
+        rect m2 $x1 [expr {$::track($name) - 0.16}] $x2 [expr {$::track($name) + 0.16}]
+    }
+}
+
+proc pin {name layer x y} {
+    load erdlo_ea
+    set g [expr {$layer eq "m1" ? 0.15 : 0.16}]
+    rect $layer [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+    label $name c $layer
+    port make
+}
+
+# CELLS
+mos erdlo_ea_in      n 20 6 1 down    ;# input pair and its dummies
+mos erdlo_ea_unit    n 16 4 1 down    ;# vbn unit
+mos erdlo_ea_mirror  n 5 8 1 down     ;# half of XMn1 or XMn2
+mos erdlo_ea_ncas    n 16 2 1 down
+mos erdlo_ea_diode   n 2 1 1 down
+mos erdlo_ea_mo      n 2 1 6 down
+mos erdlo_ea_source  p 4 8 1 up       ;# vbp unit of the folded sources
+mos erdlo_ea_sl      p 4 1 1 up
+mos erdlo_ea_so      p 4 0.5 1 up
+mos erdlo_ea_switch  p 1 0.5 1 up
+mos erdlo_ea_pcas    p 20 2 1 down
+mos erdlo_ea_qr      p 20 1 15 down
+mos erdlo_ea_sense   p 20 1 6 down
+resistor erdlo_ea_rq 29.14
+mim erdlo_ea_ccp 19.85
+mim erdlo_ea_ccn 35.91
+mim erdlo_ea_cline 26.3
+mim erdlo_ea_cq 38.6
+
+load erdlo_ea
+
+# CHANNELS
+# Rows, top to bottom: A the PMOS sources and switches (gates up), BD the sensor, replica and
+# cascodes beside the NMOS mirror, C the input pair and the vbn units (both gates down).
+tracks 0 0.8 {vbp ena}
+set rowA_bottom -7.27
+tracks -8.27 0.8 {VBAT_a f1_a f2_a sl_a OUT_a gq_a}
+tracks -13.47 0.8 {f1_b f2_b OUT_b dq_b c1_b sl_b qr_b VBAT_b}
+# the n4, n3 and VSS segments share the tracks of sl_b, qr_b and VBAT_b right of the resistor
+set track(n4_b) $track(sl_b);   set reach(n4_b) {}
+set track(n3_b) $track(qr_b);   set reach(n3_b) {}
+set track(VSS_b) $track(VBAT_b); set reach(VSS_b) {}
+set rowBD_top -20.07
+set rowBD_bottom [expr {$rowBD_top - 2 * [dict get $cells(erdlo_ea_pcas) hh]}]
+tracks [expr {$rowBD_bottom - 1.0}] 0.8 {qr_g gq_g vcp}
+set track(c1_g) $track(qr_g);  set reach(c1_g) {}
+set track(vcn) $track(gq_g);   set reach(vcn) {}
+set track(dq_g) $track(vcp);   set reach(dq_g) {}
+tracks [expr {$track(vcp) - 1.2}] 0.8 {qr_c f1_c f2_c tail VSS_c}
+set track(dq_c) $track(f1_c);  set reach(dq_c) {}
+set rowC_top [expr {$track(VSS_c) - 1.0}]
+set rowC_bottom [expr {$rowC_top - 2 * [dict get $cells(erdlo_ea_in) hh]}]
+tracks [expr {$rowC_bottom - 1.0}] 0.8 {FB VREF}
+set track(vbn) $track(VREF);   set reach(vbn) {}
+
+# ROW A
+# Five vbp units a side, A B B A A B B A A B, so that the two centroids are 0.2 units apart.
+set sources {XMp1a XMp2a XMp2b XMp1b XMp1c XMp2c XMp2d XMp1d XMp1e XMp2e}
+set names [concat {XMSq XMSo XMS1 XMS2 XMSL} $sources]
+set cellnames [concat {erdlo_ea_switch erdlo_ea_so erdlo_ea_switch erdlo_ea_switch erdlo_ea_sl} \
+    [lrepeat 10 erdlo_ea_source]]
+row 0 $rowA_bottom bottom $names $cellnames
+
+foreach {name drain} {XMSq gq_a XMSo OUT_a XMS1 f1_a XMS2 f2_a} {
+    sd $name 0 $drain
+    sd $name 1 VBAT_a
+    gate $name ena
+}
+sd XMSL 0 sl_a
+sd XMSL 1 VBAT_a
+gate XMSL vbp
+tie XMSL VBAT_a
+foreach name $sources {
+    sd $name 0 [expr {[string match XMp1* $name] ? "f1_a" : "f2_a"}]
+    sd $name 1 VBAT_a
+    gate $name vbp
+    tie $name VBAT_a
+}
+
+# ROW BD
+# XMc1 and XMc2 each have their own n-well on their source. The resistor stands between the
+# PMOS and the NMOS, 2 um above the row's centre so that its lower head stays clear of the
+# straps of row C.
+set x [row 0 $rowBD_top top {XMQr XMS} {erdlo_ea_qr erdlo_ea_sense}]
+set x [row [expr {$x + 3.2}] $rowBD_top top {XMc1} {erdlo_ea_pcas}]
+set x [row [expr {$x + 3.2}] $rowBD_top top {XMc2} {erdlo_ea_pcas}]
+set res_x [expr {$x + 3.0 + 0.8}]
+set res_y [expr {$rowBD_top - [dict get $cells(erdlo_ea_pcas) hh] + 2.0}]
+place XRq erdlo_ea_rq $res_x $res_y
+row [expr {$res_x + 0.8 + 2.0}] $rowBD_top top \
+    {XMn1a XMn2a XMn2b XMn1b XMn3 XMn4 XMD XMO} \
+    {erdlo_ea_mirror erdlo_ea_mirror erdlo_ea_mirror erdlo_ea_mirror erdlo_ea_ncas erdlo_ea_ncas \
+     erdlo_ea_diode erdlo_ea_mo}
+
+sd_even XMQr qr_b
+sd_odd XMQr VBAT_b
+gate XMQr qr_g
+tie XMQr VBAT_b
+sd_even XMS dq_b
+sd_odd XMS sl_b
+gate XMS gq_g
+tie XMS VBAT_b
+sd XMc1 0 c1_b
+sd XMc1 1 f1_b
+tie XMc1 f1_b
+gate XMc1 vcp
+sd XMc2 0 OUT_b
+sd XMc2 1 f2_b
+tie XMc2 f2_b
+gate XMc2 vcp
+
+# resistor heads and a ring tie on its left strip
+strap $res_x [expr {$res_y + 15.0}] qr_b
+strap $res_x [expr {$res_y - 15.0}] gq_g
+via mcon [expr {$res_x - 0.8}] $track(VSS_b)
+touch VSS_b [expr {$res_x - 0.8}]
+
+foreach {name drain} {XMn1a n3_b XMn2a n4_b XMn2b n4_b XMn1b n3_b} {
+    sd $name 0 $drain
+    sd $name 1 VSS_b
+    tie $name VSS_b
+    gate $name c1_g
+}
+sd XMn3 0 c1_b
+sd XMn3 1 n3_b
+tie XMn3 VSS_b
+gate XMn3 vcn
+sd XMn4 0 OUT_b
+sd XMn4 1 n4_b
+tie XMn4 VSS_b
+gate XMn4 vcn
+sd XMD 0 dq_b
+sd XMD 1 VSS_b
+tie XMD VSS_b
+gate XMD dq_g
+sd_even XMO OUT_b
+sd_odd XMO VSS_b
+tie XMO VSS_b
+gate XMO dq_g
+
+# ROW C
+# ABBA with a dummy at each end; the dummies' gates go to their own ring.
+row 0.5 $rowC_top top \
+    {XMdl XM1a XM2a XM2b XM1b XMdr XMt1 XMt2 XMt3 XMt4 XMt5 XMt6 XMQb XMQo1 XMQo2} \
+    [concat [lrepeat 6 erdlo_ea_in] [lrepeat 9 erdlo_ea_unit]]
+
+foreach name {XMdl XMdr} {
+    sd $name 0 VSS_c
+    sd $name 1 VSS_c
+    tie $name VSS_c
+    set xg [finger_x $name 0]
+    set yr [expr {[lindex $inst($name) 2] - [geo $name hh]}]
+    rect m1 [expr {$xg - 0.115}] $yr [expr {$xg + 0.115}] [gate_y $name]
+    via mcon $xg $yr
+}
+foreach {name drain input} {XM1a f1_c FB XM2a f2_c VREF XM2b f2_c VREF XM1b f1_c FB} {
+    sd $name 0 $drain
+    sd $name 1 tail
+    tie $name VSS_c
+    gate $name $input
+}
+foreach {name drain} {XMt1 tail XMt2 tail XMt3 tail XMt4 tail XMt5 tail XMt6 tail \
+                      XMQb qr_c XMQo1 dq_c XMQo2 dq_c} {
+    sd $name 0 $drain
+    sd $name 1 VSS_c
+    tie $name VSS_c
+    gate $name vbn
+}
+
+# SPINES
+# Nets that cross a row run on metal1 spines beside the rows.
+set left 0
+foreach {net names} {
+    f1   {f1_a f1_b f1_c}
+    f2   {f2_a f2_b f2_c}
+    VBAT {VBAT_a VBAT_b}
+    qr   {qr_b qr_g qr_c}
+    gq   {gq_a gq_g}
+    sl   {sl_a sl_b}
+    OUT  {OUT_a OUT_b}
+} {
+    set left [expr {$left - 0.8}]
+    set spine_x($net) $left
+    spine $left $names
+}
+set right [expr {max([lindex $inst(XMO) 1] + [geo XMO hw], [lindex $inst(XMp2e) 1] + [geo XMp2e hw]) + 0.3}]
+foreach {net names} {
+    VSS {VSS_b VSS_c}
+    c1  {c1_b c1_g}
+    dq  {dq_b dq_g dq_c}
+} {
+    set right [expr {$right + 0.8}]
+    set spine_x($net) $right
+    spine $right $names
+}
+set left [expr {$left - 1.2}]
+set right [expr {$right + 1.4}]
+
+# MIMS
+# Cq and Ccp on the left take gq and f2 from stacks at the left edge; Cline is turned so that
+# its bottom-plate contact faces Cq, and takes n4 from the right edge and VBAT from VBAT_a by
+# a via2 in that contact's strip. Ccn hangs from Cline's top plate. The bottom plates on VOUT
+# are joined in metal3.
+proc mim_place {name cell side x_left y_top {orient ""}} {
+    set half [expr {($side + 1.86) / 2.0}]
+    place $name $cell [expr {$x_left + $half}] [expr {$y_top - ($side + 0.4) / 2.0}] $orient
+}
+set mim_left [expr {$left + 2.0}]
+mim_place XCq erdlo_ea_cq 38.6 $mim_left 0.5
+set cq_right [expr {$mim_left + 38.6 + 1.86}]
+mim_place XCline erdlo_ea_cline 26.3 [expr {$cq_right + 2.0}] 0.5 h
+set cline_left [expr {$cq_right + 2.0}]
+set cline_right [expr {$cline_left + 26.3 + 1.86}]
+mim_place XCcp erdlo_ea_ccp 19.85 $mim_left [expr {0.5 - 39.0 - 2.0}]
+mim_place XCcn erdlo_ea_ccn 35.91 $cline_left [expr {0.5 - 26.7 - 2.0}]
+
+stack $left gq_a
+rect m4 $left [expr {$track(gq_a) - 0.5}] [expr {$mim_left + 1.0}] [expr {$track(gq_a) + 0.5}]
+stack $left f2_c
+rect m4 $left [expr {$track(f2_c) - 0.5}] [expr {$mim_left + 1.0}] [expr {$track(f2_c) + 0.5}]
+stack $right n4_b
+rect m4 [expr {$cline_right - 1.0}] [expr {$track(n4_b) - 0.5}] $right [expr {$track(n4_b) + 0.5}]
+set x [expr {$cline_left + 14.0}]
+rect m4 $x [expr {0.5 - 26.7 + 1.0}] [expr {$x + 2.0}] [expr {0.5 - 26.7 - 2.0 - 1.0}]
+set x [expr {$cline_left + 1.0}]
+lappend reach(VBAT_a) $x
+via via2 $x $track(VBAT_a)
+
+set y_cq_bottom [expr {0.5 - 39.0}]
+rect m3 [expr {$mim_left + 2.0}] [expr {$y_cq_bottom + 0.5}] [expr {$mim_left + 4.0}] [expr {$y_cq_bottom - 2.5}]
+set vout_y [expr {$y_cq_bottom - 2.0 - 10.0}]
+rect m3 [expr {$mim_left + 21.0}] [expr {$vout_y - 1.0}] [expr {$cline_left + 0.5}] [expr {$vout_y + 1.0}]
+
+# PORTS
+foreach name {ena vcp FB VREF} { lappend reach($name) $left }
+foreach name {vbp vcn vbn} { lappend reach($name) $right }
+
+draw_tracks
+paint_vias
+
+pin ena m2 $left $track(ena)
+pin vcp m2 $left $track(vcp)
+pin FB m2 $left $track(FB)
+pin VREF m2 $left $track(VREF)
+pin vbp m2 $right $track(vbp)
+pin vcn m2 $right $track(vcn)
+pin vbn m2 $right $track(vbn)
+pin VBAT m1 $spine_x(VBAT) [expr {($track(VBAT_a) + $track(VBAT_b)) / 2.0}]
+pin OUT m1 $spine_x(OUT) [expr {($track(OUT_a) + $track(OUT_b)) / 2.0}]
+pin VSS m1 $spine_x(VSS) [expr {($track(VSS_b) + $track(VSS_c)) / 2.0}]
+pin VOUT m3 [expr {$mim_left + 30.0}] $vout_y
+
+# OUTPUT
+gds write erdlo_ea.gds
+quit -noprompt
