@@ -505,3 +505,21 @@ stretch undershoot grew from 623 to 657 mV at 1.4 pF and 689 mV at 1.8 pF, becau
 capacitor shares n4 with Cc's n4 share and divides down what a fall of VOUT puts on n4. Taken:
 1.4 pF. The crossing is kept as the corner ff_rc_high of signoff/erdlo.toml, so every row that
 names no corners is judged there in CI.
+
+## Amplifier layout: a second run drew over the first
+Seen: after a change to layout/erdlo_ea.tcl, `make layout` gave a GDS with 84 device instances
+instead of 50, and DRC reported hundreds of licon, nsdm and psdm errors. Why: Magic's `load`
+reads a cell from build/layout when a .mag of that name is there, so the new run placed its
+devices on top of the previous run's saved erdlo_ea.mag. Fix: the script keeps every cell in
+memory and saves nothing but the GDS, so each run starts from empty cells.
+
+## Amplifier layout: guard rings shared by neighbours
+Seen: with every row's devices placed ring centre line on ring centre line, so that neighbours
+share one strip of their guard rings, both DRC decks reported licon.2 (contact spacing) in the
+strips between devices of unequal height, and hvntm.2 (HVNTM spacing under 0.7 um) between every
+pair of NMOS neighbours. Why: each device cell cuts its own contacts into its strip, and the cuts
+of two strips of different length do not fall on the same places; and the generator's HVNTM
+reaches 0.34 um past the diffusion towards the ring, so two NMOS sharing a strip leave 0.68 um
+between their implants. Fix: PMOS of equal height still share their strip (the vbp units, XMQr
+and XMS), while NMOS neighbours and rings of unequal height are kept 0.41 um apart. Both decks are
+clean since (signoff run --only drc signoff/erdlo_ea.toml).
