@@ -507,8 +507,8 @@ capacitor shares n4 with Cc's n4 share and divides down what a fall of VOUT puts
 names no corners is judged there in CI.
 
 ## Amplifier layout: a second run drew over the first
-Seen: after a change to layout/erdlo_ea.tcl, `make layout` gave a GDS with 84 device instances
-instead of 50, and DRC reported hundreds of licon, nsdm and psdm errors. Why: Magic's `load`
+Seen: after a change to layout/erdlo_ea.tcl, `make layout` gave a GDS in which the old
+placement lay under the new one, and DRC reported hundreds of licon, nsdm and psdm errors. Why: Magic's `load`
 reads a cell from build/layout when a .mag of that name is there, so the new run placed its
 devices on top of the previous run's saved erdlo_ea.mag. Fix: the script keeps every cell in
 memory and saves nothing but the GDS, so each run starts from empty cells.
