@@ -37,8 +37,9 @@ proc paint_vias {} {
 }
 
 # DEVICE CELLS
-# Each device is drawn once at the origin in its own cell, which is kept in memory only. Gates are contacted on one side only,
-# so that the source and drain strips leave the device on the other side.
+# Each device is drawn once at the origin in its own cell. The cells stay in memory: a saved
+# .mag in build/layout would be read back by the next run's load. Gates are contacted on one
+# side only, so that the source and drain strips leave the device on the other side.
 proc mos {cell kind w l nf gate} {
     set type [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
     set up [expr {$gate eq "up"}]
@@ -115,7 +116,6 @@ proc tracks {y0 pitch names} {
         set ::reach($name) {}
         set y [expr {$y - $pitch}]
     }
-    return [expr {$y + $pitch}]
 }
 
 proc touch {track x} {
@@ -227,7 +227,7 @@ proc pin {name layer x y} {
 # CELLS
 mos erdlo_ea_in      n 20 6 1 down    ;# input pair and its dummies
 mos erdlo_ea_unit    n 16 4 1 down    ;# vbn unit
-mos erdlo_ea_mirror  n 5 8 1 down     ;# half of XMn1 or XMn2
+mos erdlo_ea_mirror  n 5 8 1 down     ;# XMn1a, XMn1b, XMn2a, XMn2b
 mos erdlo_ea_ncas    n 16 2 1 down
 mos erdlo_ea_diode   n 2 1 1 down
 mos erdlo_ea_mo      n 2 1 6 down
@@ -250,14 +250,14 @@ load erdlo_ea
 # Rows, top to bottom: A the PMOS sources and switches (gates up), BD the sensor, replica and
 # cascodes beside the NMOS mirror, C the input pair and the vbn units (both gates down).
 tracks 0 0.8 {vbp ena}
-set rowA_bottom -7.27
-tracks -8.27 0.8 {VBAT_a f1_a f2_a sl_a OUT_a gq_a}
-tracks -13.47 0.8 {f1_b f2_b OUT_b dq_b c1_b sl_b qr_b VBAT_b}
+set rowA_bottom [expr {$track(ena) - 0.8 - 2 * [dict get $cells(erdlo_ea_source) hh]}]
+tracks [expr {$rowA_bottom - 1.0}] 0.8 {VBAT_a f1_a f2_a sl_a OUT_a gq_a}
+tracks [expr {$track(gq_a) - 1.2}] 0.8 {f1_b f2_b OUT_b dq_b c1_b sl_b qr_b VBAT_b}
 # the n4, n3 and VSS segments share the tracks of sl_b, qr_b and VBAT_b right of the resistor
 set track(n4_b) $track(sl_b);   set reach(n4_b) {}
 set track(n3_b) $track(qr_b);   set reach(n3_b) {}
 set track(VSS_b) $track(VBAT_b); set reach(VSS_b) {}
-set rowBD_top -20.07
+set rowBD_top [expr {$track(VBAT_b) - 1.0}]
 set rowBD_bottom [expr {$rowBD_top - 2 * [dict get $cells(erdlo_ea_pcas) hh]}]
 tracks [expr {$rowBD_bottom - 1.0}] 0.8 {qr_g gq_g vcp}
 set track(c1_g) $track(qr_g);  set reach(c1_g) {}
@@ -414,39 +414,37 @@ set left [expr {$left - 1.2}]
 set right [expr {$right + 1.4}]
 
 # MIMS
-# Cq and Ccp on the left take gq and f2 from stacks at the left edge; Cline is turned so that
-# its bottom-plate contact faces Cq, and takes n4 from the right edge and VBAT from VBAT_a by
-# a via2 in that contact's strip. Ccn hangs from Cline's top plate. The bottom plates on VOUT
-# are joined in metal3.
+# Cq and Ccp on the left take gq and f2 from stacks at the left edge. Cline is turned so that
+# its bottom-plate contact faces Cq; it takes n4 from the right edge and VBAT from VBAT_a by a
+# via2 between that contact and the capacitor. Ccn hangs from Cline's top plate, and the bottom
+# plates on VOUT are joined in metal3.
 proc mim_place {name cell side x_left y_top {orient ""}} {
-    set half [expr {($side + 1.86) / 2.0}]
-    place $name $cell [expr {$x_left + $half}] [expr {$y_top - ($side + 0.4) / 2.0}] $orient
+    set width [expr {$side + 1.86}]    ;# bottom plate with its contact strip
+    set height [expr {$side + 0.4}]
+    place $name $cell [expr {$x_left + $width / 2.0}] [expr {$y_top - $height / 2.0}] $orient
+    return [list $x_left [expr {$y_top - $height}] [expr {$x_left + $width}] $y_top]
 }
-set mim_left [expr {$left + 2.0}]
-mim_place XCq erdlo_ea_cq 38.6 $mim_left 0.5
-set cq_right [expr {$mim_left + 38.6 + 1.86}]
-mim_place XCline erdlo_ea_cline 26.3 [expr {$cq_right + 2.0}] 0.5 h
-set cline_left [expr {$cq_right + 2.0}]
-set cline_right [expr {$cline_left + 26.3 + 1.86}]
-mim_place XCcp erdlo_ea_ccp 19.85 $mim_left [expr {0.5 - 39.0 - 2.0}]
-mim_place XCcn erdlo_ea_ccn 35.91 $cline_left [expr {0.5 - 26.7 - 2.0}]
+set gap 2.0
+lassign [mim_place XCq erdlo_ea_cq 38.6 [expr {$left + 2.0}] 0.5] cq_x1 cq_y1 cq_x2 cq_y2
+lassign [mim_place XCline erdlo_ea_cline 26.3 [expr {$cq_x2 + $gap}] 0.5 h] cl_x1 cl_y1 cl_x2 cl_y2
+lassign [mim_place XCcp erdlo_ea_ccp 19.85 $cq_x1 [expr {$cq_y1 - $gap}]] cp_x1 cp_y1 cp_x2 cp_y2
+lassign [mim_place XCcn erdlo_ea_ccn 35.91 $cl_x1 [expr {$cl_y1 - $gap}]] cn_x1 cn_y1 cn_x2 cn_y2
 
 stack $left gq_a
-rect m4 $left [expr {$track(gq_a) - 0.5}] [expr {$mim_left + 1.0}] [expr {$track(gq_a) + 0.5}]
+rect m4 $left [expr {$track(gq_a) - 0.5}] [expr {$cq_x1 + 1.0}] [expr {$track(gq_a) + 0.5}]
 stack $left f2_c
-rect m4 $left [expr {$track(f2_c) - 0.5}] [expr {$mim_left + 1.0}] [expr {$track(f2_c) + 0.5}]
+rect m4 $left [expr {$track(f2_c) - 0.5}] [expr {$cp_x1 + 1.0}] [expr {$track(f2_c) + 0.5}]
 stack $right n4_b
-rect m4 [expr {$cline_right - 1.0}] [expr {$track(n4_b) - 0.5}] $right [expr {$track(n4_b) + 0.5}]
-set x [expr {$cline_left + 14.0}]
-rect m4 $x [expr {0.5 - 26.7 + 1.0}] [expr {$x + 2.0}] [expr {0.5 - 26.7 - 2.0 - 1.0}]
-set x [expr {$cline_left + 1.0}]
+rect m4 [expr {$cl_x2 - 1.0}] [expr {$track(n4_b) - 0.5}] $right [expr {$track(n4_b) + 0.5}]
+set x [expr {$cl_x1 + 14.0}]
+rect m4 $x [expr {$cl_y1 + 1.0}] [expr {$x + 2.0}] [expr {$cn_y2 - 1.0}]
+
+set x [expr {$cl_x1 + 1.0}]
 lappend reach(VBAT_a) $x
 via via2 $x $track(VBAT_a)
-
-set y_cq_bottom [expr {0.5 - 39.0}]
-rect m3 [expr {$mim_left + 2.0}] [expr {$y_cq_bottom + 0.5}] [expr {$mim_left + 4.0}] [expr {$y_cq_bottom - 2.5}]
-set vout_y [expr {$y_cq_bottom - 2.0 - 10.0}]
-rect m3 [expr {$mim_left + 21.0}] [expr {$vout_y - 1.0}] [expr {$cline_left + 0.5}] [expr {$vout_y + 1.0}]
+rect m3 [expr {$cq_x1 + 2.0}] [expr {$cq_y1 + 0.5}] [expr {$cq_x1 + 4.0}] [expr {$cp_y2 - 0.5}]
+set vout_y [expr {$cp_y2 - 10.0}]
+rect m3 [expr {$cp_x2 - 0.7}] [expr {$vout_y - 1.0}] [expr {$cn_x1 + 0.5}] [expr {$vout_y + 1.0}]
 
 # PORTS
 foreach name {ena vcp FB VREF} { lappend reach($name) $left }
@@ -465,7 +463,7 @@ pin vbn m2 $right $track(vbn)
 pin VBAT m1 $spine_x(VBAT) [expr {($track(VBAT_a) + $track(VBAT_b)) / 2.0}]
 pin OUT m1 $spine_x(OUT) [expr {($track(OUT_a) + $track(OUT_b)) / 2.0}]
 pin VSS m1 $spine_x(VSS) [expr {($track(VSS_b) + $track(VSS_c)) / 2.0}]
-pin VOUT m3 [expr {$mim_left + 30.0}] $vout_y
+pin VOUT m3 [expr {($cp_x2 + $cn_x1) / 2.0}] $vout_y
 
 # OUTPUT
 gds write erdlo_ea.gds
