@@ -410,14 +410,15 @@ foreach {net names} {
     set spine_x($net) $right
     spine $right $names
 }
-set left [expr {$left - 1.2}]
-set right [expr {$right + 1.4}]
+set left [expr {$left - 1.0}]
+set right [expr {$right + 1.0}]
 
 # MIMS
-# Cq and Ccp on the left take gq and f2 from stacks at the left edge. Cline is turned so that
-# its bottom-plate contact faces Cq; it takes n4 from the right edge and VBAT from VBAT_a by a
-# via2 between that contact and the capacitor. Ccn hangs from Cline's top plate, and the bottom
-# plates on VOUT are joined in metal3.
+# A MIM lies over a matched group wholly or not at all: Ccn covers the four input units alike,
+# and none reaches row A or the mirror. Cline, turned so that its bottom-plate contact faces
+# left, takes VBAT from VBAT_b there; its top plate carries n4 down to Ccn and across to n4_b.
+# Cq sits under the mirror on gq_g, Ccp right of it on f2_a, and the VOUT bottom plates are
+# joined in metal3.
 proc mim_place {name cell side x_left y_top {orient ""}} {
     set width [expr {$side + 1.86}]    ;# bottom plate with its contact strip
     set height [expr {$side + 0.4}]
@@ -425,26 +426,33 @@ proc mim_place {name cell side x_left y_top {orient ""}} {
     return [list $x_left [expr {$y_top - $height}] [expr {$x_left + $width}] $y_top]
 }
 set gap 2.0
-lassign [mim_place XCq erdlo_ea_cq 38.6 [expr {$left + 2.0}] 0.5] cq_x1 cq_y1 cq_x2 cq_y2
-lassign [mim_place XCline erdlo_ea_cline 26.3 [expr {$cq_x2 + $gap}] 0.5 h] cl_x1 cl_y1 cl_x2 cl_y2
-lassign [mim_place XCcp erdlo_ea_ccp 19.85 $cq_x1 [expr {$cq_y1 - $gap}]] cp_x1 cp_y1 cp_x2 cp_y2
-lassign [mim_place XCcn erdlo_ea_ccn 35.91 $cl_x1 [expr {$cl_y1 - $gap}]] cn_x1 cn_y1 cn_x2 cn_y2
+set input_x [expr {([lindex $inst(XM1a) 1] + [lindex $inst(XM1b) 1]) / 2.0}]
+lassign [mim_place XCline erdlo_ea_cline 26.3 0.0 [expr {$rowA_bottom - 1.7}] h] cl_x1 cl_y1 cl_x2 cl_y2
+lassign [mim_place XCcn erdlo_ea_ccn 35.91 [expr {$input_x - 35.91 / 2.0 - 0.2}] [expr {$cl_y1 - $gap}]] \
+    cn_x1 cn_y1 cn_x2 cn_y2
+set x [expr {[lindex $inst(XMn1a) 1] - [geo XMn1a hw]}]
+set y [expr {[lindex $inst(XMn1a) 2] - [geo XMn1a hh] - 1.3}]
+lassign [mim_place XCq erdlo_ea_cq 38.6 $x $y] cq_x1 cq_y1 cq_x2 cq_y2
+lassign [mim_place XCcp erdlo_ea_ccp 19.85 [expr {$cq_x2 + $gap}] [expr {$track(f2_a) - 2.0}]] \
+    cp_x1 cp_y1 cp_x2 cp_y2
 
-stack $left gq_a
-rect m4 $left [expr {$track(gq_a) - 0.5}] [expr {$cq_x1 + 1.0}] [expr {$track(gq_a) + 0.5}]
-stack $left f2_c
-rect m4 $left [expr {$track(f2_c) - 0.5}] [expr {$cp_x1 + 1.0}] [expr {$track(f2_c) + 0.5}]
-stack $right n4_b
-rect m4 [expr {$cl_x2 - 1.0}] [expr {$track(n4_b) - 0.5}] $right [expr {$track(n4_b) + 0.5}]
-set x [expr {$cl_x1 + 14.0}]
-rect m4 $x [expr {$cl_y1 + 1.0}] [expr {$x + 2.0}] [expr {$cn_y2 - 1.0}]
+set x [expr {$cq_x1 - 1.7}]
+stack $x gq_g
+rect m4 [expr {$x - 0.3}] [expr {$track(gq_g) - 0.5}] [expr {$cq_x1 + 1.0}] [expr {$track(gq_g) + 0.5}]
+stack $x n4_b
+rect m4 [expr {$cl_x2 - 1.0}] [expr {$track(n4_b) - 0.5}] [expr {$x + 0.3}] [expr {$track(n4_b) + 0.5}]
+rect m4 [expr {$cl_x1 + 14.0}] [expr {$cl_y1 + 1.0}] [expr {$cl_x1 + 16.0}] [expr {$cn_y2 - 1.0}]
+set x [expr {$cp_x1 - 1.7}]
+stack $x f2_a
+rect m4 [expr {$x - 0.3}] [expr {$track(f2_a) - 0.5}] [expr {$cp_x1 + 3.0}] [expr {$track(f2_a) + 0.5}]
+rect m4 [expr {$cp_x1 + 1.0}] [expr {$track(f2_a) + 0.5}] [expr {$cp_x1 + 3.0}] [expr {$cp_y2 - 1.5}]
 
 set x [expr {$cl_x1 + 1.0}]
-lappend reach(VBAT_a) $x
-via via2 $x $track(VBAT_a)
-rect m3 [expr {$cq_x1 + 2.0}] [expr {$cq_y1 + 0.5}] [expr {$cq_x1 + 4.0}] [expr {$cp_y2 - 0.5}]
-set vout_y [expr {$cp_y2 - 10.0}]
-rect m3 [expr {$cp_x2 - 0.7}] [expr {$vout_y - 1.0}] [expr {$cn_x1 + 0.5}] [expr {$vout_y + 1.0}]
+lappend reach(VBAT_b) $x
+via via2 $x $track(VBAT_b)
+set vout_y [expr {$cq_y1 + 6.0}]
+rect m3 [expr {$cn_x2 - 0.5}] [expr {$vout_y - 1.0}] [expr {$cq_x1 + 0.5}] [expr {$vout_y + 1.0}]
+rect m3 [expr {$cq_x2 - 0.5}] [expr {$cp_y1 + 0.5}] [expr {$cp_x1 + 0.5}] [expr {$cq_y2 - 0.5}]
 
 # PORTS
 foreach name {ena vcp FB VREF} { lappend reach($name) $left }
@@ -463,7 +471,7 @@ pin vbn m2 $right $track(vbn)
 pin VBAT m1 $spine_x(VBAT) [expr {($track(VBAT_a) + $track(VBAT_b)) / 2.0}]
 pin OUT m1 $spine_x(OUT) [expr {($track(OUT_a) + $track(OUT_b)) / 2.0}]
 pin VSS m1 $spine_x(VSS) [expr {($track(VSS_b) + $track(VSS_c)) / 2.0}]
-pin VOUT m3 [expr {($cp_x2 + $cn_x1) / 2.0}] $vout_y
+pin VOUT m3 [expr {($cn_x2 + $cq_x1) / 2.0}] $vout_y
 
 # OUTPUT
 gds write erdlo_ea.gds

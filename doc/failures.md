@@ -523,3 +523,13 @@ reaches 0.34 um past the diffusion towards the ring, so two NMOS sharing a strip
 between their implants. Fix: PMOS of equal height still share their strip (the vbp units, XMQr
 and XMS), while NMOS neighbours and rings of unequal height are kept 0.41 um apart. Both decks are
 clean since (signoff run --only drc signoff/erdlo_ea.toml).
+
+## Amplifier layout: MIMs over part of a matched row
+Seen: the first placement of the MIMs (Cq and Cline along the top, Ccp and Ccn below them) was
+clean in DRC and LVS, but it covered five of the ten vbp units of row A, half of XM1a and part of
+XM1b while XM2a and XM2b stayed bare, and three of the four mirror units in part. Why: the MIMs
+were packed for area alone. A capacitor plate over some units of a matched group and not over
+the others can shift their threshold voltages unequally, which would add a systematic offset
+that no sign-off row sees. Fix: Ccn is centred on the four input units and covers each of them
+whole; no MIM reaches row A or the mirror; Cq lies under the mirror over the six tail units, and
+Ccp over the cascodes and the x6 mirror. The area went from 9148 to 9122 um2.
