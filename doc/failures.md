@@ -526,8 +526,8 @@ clean since (signoff run --only drc signoff/erdlo_ea.toml).
 
 ## Amplifier layout: MIMs over part of a matched row
 Seen: the first placement of the MIMs (Cq and Cline along the top, Ccp and Ccn below them) was
-clean in DRC and LVS, but it covered five of the ten vbp units of row A, half of XM1a and part of
-XM1b while XM2a and XM2b stayed bare, and three of the four mirror units in part. Why: the MIMs
+clean in DRC and LVS, but it covered six of the ten vbp units of row A, the upper half of XM1a
+and a strip of XM1b while XM2a and XM2b stayed bare, and two of the four mirror units. Why: the MIMs
 were packed for area alone. A capacitor plate over some units of a matched group and not over
 the others can shift their threshold voltages unequally, which would add a systematic offset
 that no sign-off row sees. Fix: Ccn is centred on the four input units and covers each of them
