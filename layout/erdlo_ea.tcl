@@ -17,7 +17,14 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pad {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    set dx [expr {$w / 2.0}]
+    set dy [expr {$h / 2.0}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# horizontal bar of width w on y
+proc hbar {layer x1 x2 y w} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
 
 proc via {kind x y} {
@@ -68,10 +75,9 @@ proc resistor {cell l} {
 }
 
 # PLACEMENT
-# PMOS neighbours of equal height share the guard ring strip between them: they are placed
-# ring centre line on ring centre line. Rings of unequal height are kept 0.41 um apart instead,
-# because each cell cuts its own contacts into the shared strip, and so are all NMOS rings,
-# because the HVNTM of two NMOS sharing a strip would be 0.68 um apart (hvntm.2 wants 0.7).
+# PMOS neighbours of equal height share one guard-ring strip. Rings of unequal height are kept
+# 0.41 um apart, because each cell cuts its own contacts into a shared strip (licon.2), and so
+# are all NMOS rings, because two NMOS sharing a strip leave 0.68 um between their HVNTM.
 proc place {name cell x y {orient ""}} {
     load erdlo_ea
     box 0um 0um 0um 0um
@@ -90,8 +96,10 @@ proc row {x0 yline align names cellnames} {
     foreach name $names cell $cellnames {
         set hw [dict get $::cells($cell) hw]
         set hh [dict get $::cells($cell) hh]
-        if {$last ne "" && ([dict get $::cells($cell) kind] eq "n" || $hh != [dict get $::cells($last) hh])} {
-            set x [expr {$x + 0.7}]
+        if {$last ne ""} {
+            if {[dict get $::cells($cell) kind] eq "n" || $hh != [dict get $::cells($last) hh]} {
+                set x [expr {$x + 0.7}]
+            }
         }
         set x [expr {$x + $hw}]
         set y [expr {$align eq "top" ? $yline - $hh : $yline + $hh}]
@@ -197,7 +205,9 @@ proc spine {x names} {
         touch $name $x
         lappend ys $::track($name)
     }
-    rect m1 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
 # metal2 track up to metal4 for a MIM's top plate
@@ -400,7 +410,10 @@ foreach {net names} {
     set spine_x($net) $left
     spine $left $names
 }
-set right [expr {max([lindex $inst(XMO) 1] + [geo XMO hw], [lindex $inst(XMp2e) 1] + [geo XMp2e hw]) + 0.3}]
+set right 0
+foreach name {XMp2e XMO XMQo2} {
+    set right [expr {max($right, [lindex $inst($name) 1] + [geo $name hw] + 0.3)}]
+}
 foreach {net names} {
     VSS {VSS_b VSS_c}
     c1  {c1_b c1_g}
@@ -414,11 +427,8 @@ set left [expr {$left - 1.0}]
 set right [expr {$right + 1.0}]
 
 # MIMS
-# A MIM lies over a matched group wholly or not at all: Ccn covers the four input units alike,
-# and none reaches row A or the mirror. Cline, turned so that its bottom-plate contact faces
-# left, takes VBAT from VBAT_b there; its top plate carries n4 down to Ccn and across to n4_b.
-# Cq sits under the mirror on gq_g, Ccp right of it on f2_a, and the VOUT bottom plates are
-# joined in metal3.
+# A MIM covers a matched group whole or not at all: Ccn lies over the four input units, and no
+# MIM reaches row A or the mirror. Cline is turned so that its bottom-plate contact faces left.
 proc mim_place {name cell side x_left y_top {orient ""}} {
     set width [expr {$side + 1.86}]    ;# bottom plate with its contact strip
     set height [expr {$side + 0.4}]
@@ -427,31 +437,35 @@ proc mim_place {name cell side x_left y_top {orient ""}} {
 }
 set gap 2.0
 set input_x [expr {([lindex $inst(XM1a) 1] + [lindex $inst(XM1b) 1]) / 2.0}]
-lassign [mim_place XCline erdlo_ea_cline 26.3 0.0 [expr {$rowA_bottom - 1.7}] h] cl_x1 cl_y1 cl_x2 cl_y2
-lassign [mim_place XCcn erdlo_ea_ccn 35.91 [expr {$input_x - 35.91 / 2.0 - 0.2}] [expr {$cl_y1 - $gap}]] \
-    cn_x1 cn_y1 cn_x2 cn_y2
+lassign [mim_place XCline erdlo_ea_cline 26.3 0.0 [expr {$rowA_bottom - 1.7}] h] \
+    cl_x1 cl_y1 cl_x2 cl_y2
+set x [expr {$input_x - 35.91 / 2.0 - 0.2}]
+lassign [mim_place XCcn erdlo_ea_ccn 35.91 $x [expr {$cl_y1 - $gap}]] cn_x1 cn_y1 cn_x2 cn_y2
 set x [expr {[lindex $inst(XMn1a) 1] - [geo XMn1a hw]}]
 set y [expr {[lindex $inst(XMn1a) 2] - [geo XMn1a hh] - 1.3}]
 lassign [mim_place XCq erdlo_ea_cq 38.6 $x $y] cq_x1 cq_y1 cq_x2 cq_y2
 lassign [mim_place XCcp erdlo_ea_ccp 19.85 [expr {$cq_x2 + $gap}] [expr {$track(f2_a) - 2.0}]] \
     cp_x1 cp_y1 cp_x2 cp_y2
 
+# top plates
 set x [expr {$cq_x1 - 1.7}]
 stack $x gq_g
-rect m4 [expr {$x - 0.3}] [expr {$track(gq_g) - 0.5}] [expr {$cq_x1 + 1.0}] [expr {$track(gq_g) + 0.5}]
+hbar m4 [expr {$x - 0.3}] [expr {$cq_x1 + 1.0}] $track(gq_g) 1.0
 stack $x n4_b
-rect m4 [expr {$cl_x2 - 1.0}] [expr {$track(n4_b) - 0.5}] [expr {$x + 0.3}] [expr {$track(n4_b) + 0.5}]
+hbar m4 [expr {$cl_x2 - 1.0}] [expr {$x + 0.3}] $track(n4_b) 1.0
 rect m4 [expr {$cl_x1 + 14.0}] [expr {$cl_y1 + 1.0}] [expr {$cl_x1 + 16.0}] [expr {$cn_y2 - 1.0}]
 set x [expr {$cp_x1 - 1.7}]
 stack $x f2_a
-rect m4 [expr {$x - 0.3}] [expr {$track(f2_a) - 0.5}] [expr {$cp_x1 + 3.0}] [expr {$track(f2_a) + 0.5}]
-rect m4 [expr {$cp_x1 + 1.0}] [expr {$track(f2_a) + 0.5}] [expr {$cp_x1 + 3.0}] [expr {$cp_y2 - 1.5}]
+hbar m4 [expr {$x - 0.3}] [expr {$cp_x1 + 3.0}] $track(f2_a) 1.0
+set x [expr {$cp_x1 + 2.0}]
+rect m4 [expr {$x - 1.0}] [expr {$track(f2_a) + 0.5}] [expr {$x + 1.0}] [expr {$cp_y2 - 1.5}]
 
+# bottom plates
 set x [expr {$cl_x1 + 1.0}]
 lappend reach(VBAT_b) $x
 via via2 $x $track(VBAT_b)
 set vout_y [expr {$cq_y1 + 6.0}]
-rect m3 [expr {$cn_x2 - 0.5}] [expr {$vout_y - 1.0}] [expr {$cq_x1 + 0.5}] [expr {$vout_y + 1.0}]
+hbar m3 [expr {$cn_x2 - 0.5}] [expr {$cq_x1 + 0.5}] $vout_y 2.0
 rect m3 [expr {$cq_x2 - 0.5}] [expr {$cp_y1 + 0.5}] [expr {$cp_x1 + 0.5}] [expr {$cq_y2 - 0.5}]
 
 # PORTS
