@@ -7,7 +7,7 @@ XM1a f1 FB   tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 p
 XM1b f1 FB   tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2a f2 VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2b f2 VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* row ends, so that every unit of the pair has a gate on each side
+* row ends, so that the outer units of the pair have a neighbour as the inner ones do
 XMdl VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMdr VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
