@@ -531,3 +531,30 @@ nodeset on each schematic net. Fix: every inner net of a drawn block is labelled
 the schematic's name (layout/erdlo_div.tcl labels its 21 segment junctions and rmid), and the
 extracted netlist keeps the names. The same run then solved at every point with each operating
 point equal to its power-up, 55.4 deg worst.
+## Amplifier layout: a second run drew over the first
+Seen: after a change to layout/erdlo_ea.tcl, `make layout` gave a GDS in which the old
+placement lay under the new one, and DRC reported hundreds of licon, nsdm and psdm errors. Why: Magic's `load`
+reads a cell from build/layout when a .mag of that name is there, so the new run placed its
+devices on top of the previous run's saved erdlo_ea.mag. Fix: the script keeps every cell in
+memory and saves nothing but the GDS, so each run starts from empty cells.
+
+## Amplifier layout: guard rings shared by neighbours
+Seen: with every row's devices placed ring centre line on ring centre line, so that neighbours
+share one strip of their guard rings, both DRC decks reported licon.2 (contact spacing) in the
+strips between devices of unequal height, and hvntm.2 (HVNTM spacing under 0.7 um) between every
+pair of NMOS neighbours. Why: each device cell cuts its own contacts into its strip, and the cuts
+of two strips of different length do not fall on the same places; and the generator's HVNTM
+reaches 0.34 um past the diffusion towards the ring, so two NMOS sharing a strip leave 0.68 um
+between their implants. Fix: PMOS of equal height still share their strip (the vbp units, XMQr
+and XMS), while NMOS neighbours and rings of unequal height are kept 0.41 um apart. Both decks are
+clean since (signoff run --only drc signoff/erdlo_ea.toml).
+
+## Amplifier layout: MIMs over part of a matched row
+Seen: the first placement of the MIMs (Cq and Cline along the top, Ccp and Ccn below them) was
+clean in DRC and LVS, but it covered six of the ten vbp units of row A, the upper half of XM1a
+and a strip of XM1b while XM2a and XM2b stayed bare, and two of the four mirror units. Why: the MIMs
+were packed for area alone. A capacitor plate over some units of a matched group and not over
+the others can shift their threshold voltages unequally, which would add a systematic offset
+that no sign-off row sees. Fix: Ccn is centred on the four input units and covers each of them
+whole; no MIM reaches row A or the mirror; Cq lies under the mirror over the six tail units, and
+Ccp over the cascodes and the x6 mirror. The area went from 9148 to 9122 um2.
