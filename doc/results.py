@@ -63,21 +63,41 @@ def config_specs(name, root=Path(".")):
     return locked + [dict(spec, own=True) for spec in own]
 
 
-def render(specs, rows, label, more=()):
+def config_drawn(name, root=Path(".")):
+    """The cells of one configuration that are simulated from their layouts."""
+    config = tomllib.loads((root / f"signoff/{name}.toml").read_text())
+    cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if config.get("library", {}).get("layout"):
+        cells += config["library"].get("cells", [])
+    return cells
+
+
+def netlist_of(status, drawn):
+    """Which netlist a figure comes from: signoff says 'on the schematic' while any cell is
+    schematic, and nothing more once every cell is extracted."""
+    if "schematic" in status:
+        return f"{' and '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
+    if status.startswith(("met", "missed")):
+        return "extracted"
+    return ""
+
+
+def render(specs, rows, label, more=(), drawn=()):
     """The README's block: the rows of erdlo (specs, rows), then those of each drawn block's
     configuration (name, specs, rows) in more, whose names are prefixed with their configuration's.
-    A drawn block's row is judged on its extracted netlist, so a schematic figure leaves it open."""
+    drawn names erdlo's cells that are simulated from their layouts. A drawn block's row is judged
+    on its extracted netlist, so a schematic figure leaves it open."""
     out = [BEGIN, "", f"Run: {label}.", "",
            "| Row | Limit | Worst figure | Unit | Where | Status | Netlist |",
            "|---|---|---|---|---|---|---|"]
-    out += table_lines(specs, rows, "")
+    out += table_lines(specs, rows, "", drawn)
     for name, more_specs, more_rows in more:
-        out += table_lines(more_specs, more_rows, f"{name}: ", drawn=True)
+        out += table_lines(more_specs, more_rows, f"{name}: ", (), block=True)
     out += ["", END]
     return "\n".join(out)
 
 
-def table_lines(specs, rows, prefix, drawn=False):
+def table_lines(specs, rows, prefix, drawn, block=False):
     known = {spec["about"] for spec in specs}
     stray = [about for about in rows if about not in known]
     if stray:
@@ -91,11 +111,11 @@ def table_lines(specs, rows, prefix, drawn=False):
                        f"pending (signoff/pending) | |")
             continue
         status = row["Status"]
-        netlist = "schematic" if "schematic" in status else ("layout" if "layout" in status else "")
+        netlist = netlist_of(status, drawn)
         verdict = status.split(" on the ")[0].replace(" (stretch)", "")
         if verdict != "met":
             verdict += ", pending (signoff/pending)"
-        elif drawn and netlist != "layout":
+        elif block and netlist != "extracted":
             verdict += " on the schematic, open until the block is drawn and extracted (signoff/pending)"
         if "(stretch)" in status:
             verdict += "; a stretch row, it gates nothing"
@@ -112,7 +132,7 @@ def main(argv):
     groups = [(name, config_specs(name),
                read_table(Path(f"build/signoff/{name}/spec/table.md").read_text()))
               for name in CONFIGS]
-    block = render(groups[0][1], groups[0][2], label, groups[1:])
+    block = render(groups[0][1], groups[0][2], label, groups[1:], config_drawn(CONFIGS[0]))
     text = readme.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise ResultsError(f"{readme} needs one pair of markers")

@@ -68,3 +68,20 @@ def test_a_drawn_block_row_of_no_configuration_fails():
 def test_configurations_read_their_own_rows():
     names = [s["name"] for s in results.config_specs("erdlo_div", ROOT)]
     assert names == ["div_vout"]
+
+
+DRAWN_TABLE = DIV_TABLE.replace("| met on the schematic |", "| met |")
+
+
+def test_netlist_column_names_the_extracted_cells():
+    out = results.render(specs(), results.read_table(CASE), "a run",
+                         [("erdlo_div", [DIV], results.read_table(DRAWN_TABLE))],
+                         ["erdlo_ea", "erdlo_div"]).splitlines()
+    ea_gain = next(line for line in out if line.startswith("| ea_gain |"))
+    assert ea_gain.endswith("| met | erdlo_ea and erdlo_div extracted, the rest schematic |")
+    assert out[-3].endswith("| 1.7981 | V | ss | met | extracted |")
+
+
+def test_drawn_cells_read_from_the_configurations():
+    assert results.config_drawn("erdlo_div", ROOT) == ["erdlo_div"]
+    assert set(results.config_drawn("erdlo", ROOT)) == {"erdlo_ea", "erdlo_div"}
