@@ -165,13 +165,14 @@ Figures
 Unless a line says otherwise, the figures of R1 to R5 come from the whole sign-off run
 ``signoff run -j 2 signoff/erdlo.toml`` at commit 27ccee6 (SIGNOFF OPEN, every figure from the
 schematic netlists), read from the run folders' logs under build/signoff/erdlo/spec/. The cells'
-netlists are the same at 27ccee6, 4555cfb and bf22117 and at this document's commit, and only
-their comments differ.
+netlists are the same at 27ccee6, 4555cfb and bf22117, and only their comments differ. The
+amplifier and the divider were drawn after those runs. Their extracted figures, with the cells as
+drawn, are in the README's results table, which names its own run.
 
 Block benches marked "at bf22117" were run as ``ngspice -b benches/blocks/NAME.sp`` in a folder
 whose kit.spice holds the corner's ``.lib`` section, ``.temp`` and ``.param vdd``, as
-``make blocks`` writes it for tt. No layout exists, so nothing here is extracted, and the noise
-bench and the model are not built.
+``make blocks`` writes it for tt. Nothing here is extracted, and the noise bench and the model
+are not built.
 
 R1
    Known answers of the settling measurement: an overshoot through the band settles at 26.4 us

@@ -44,7 +44,7 @@ The amplifier's input-referred offset reaches VOUT multiplied by 1/beta = 1.5.
 | 1 | Input pair Vth | 11.6 mV um / sqrt(W L a side) | 2 units a side of W = 20, L = 6 (240 um2 a side) | 0.75 mV | 1.12 mV | 1.2 mV |
 | 2 | PMOS folded sources | 17 mV um / sqrt(W L a side) x gm_p/gm_in | 5 units a side of W = 4, L = 8 (160 um2), gm_p/gm_in = 0.6 | 1.34 x 0.6 = 0.80 mV | 1.20 mV | 1.2 mV |
 | 3 | NMOS cascode mirror | 11.6 mV um / sqrt(W L) x gm_n/gm_in | W = 10, L = 8 (80 um2), gm_n/gm_in = 0.40 | 1.30 x 0.40 = 0.52 mV | 0.78 mV | 0.9 mV |
-| 4 | Divider ratio | (1/3) sqrt(s_top^2 + s_bot^2) x 1.8 V, s_bot = s_unit / sqrt(2) | units of W = 1.41, L = 649.1 | | 0.50 mV | 0.7 mV |
+| 4 | Divider ratio | (1/3) sqrt(s_top^2 + s_bot^2) x 1.8 V, s_bot = s_unit / sqrt(2) | units of W = 1.41, eight segments of L = 80 | | 0.53 mV | 0.7 mV |
 | | Random total | root sum of squares | | | 1.89 mV | 2.1 mV |
 | | Three sigma | | | | 5.7 mV | 6.3 mV |
 
@@ -54,11 +54,13 @@ inversion (gm_in = 45 uS), the folded sources at 5 uA in strong inversion (gm/ID
 mirror at 2 uA (gm/ID = 9). At ss, -40 C the input pair's gm/ID rises (19 against 15), so lines
 2 and 3 shrink there.
 
-Line 4 in full: a unit is one res_high_po of W = 1.41 um and L = 649.1 um, 150 kOhm at
-325 ohm/sq. The body gives s = 2.06 % / sqrt(1.41 x 649) = 0.068 %. The heads are
-345.8 / 1.57 = 220 ohm with 6.3 % / sqrt(1.41) = 5.3 %, which is 11.7 ohm of 150 kOhm, 0.008 %,
-and negligible. With one unit on top and two in series below (s_bot = 0.048 %),
-(1/3) x sqrt(0.068^2 + 0.048^2) % x 1.8 V = 0.50 mV. Width sets the heads' share and the
+Line 4 in full: a unit is eight res_high_po segments of W = 1.41 um and L = 80 um in series,
+as drawn, 149.8 kOhm at 325 ohm/sq. The body gives s = 2.06 % / sqrt(1.41 x 640) = 0.069 %.
+Each segment's heads are 345.8 / 1.57 = 220 ohm with 6.3 % / sqrt(1.41) = 5.3 %, which is
+11.7 ohm, and the eight segments' heads add sqrt(8) x 11.7 = 33 ohm of 150 kOhm, 0.022 %. A unit
+is then s_unit = 0.072 %. With one unit on top and two in series below (s_bot = 0.051 %),
+(1/3) x sqrt(0.072^2 + 0.051^2) % x 1.8 V = 0.53 mV. Before the layout each unit was one
+649.1 um resistor, for 0.50 mV. Width sets the heads' share and the
 lithography, and length then sets 150 kOhm and the area. benches/blocks/out_div.sp at tt, 27 C
 (at bf22117) reads a ratio of 0.666667 and 449.3 kOhm in all (4.0 uA at 1.8 V). The body's tc1,
 referred to tnom = 30 C, gives the -0.15 % from 450 kOhm.

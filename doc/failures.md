@@ -558,3 +558,41 @@ the others can shift their threshold voltages unequally, which would add a syste
 that no sign-off row sees. Fix: Ccn is centred on the four input units and covers each of them
 whole; no MIM reaches row A or the mirror; Cq lies under the mirror over the six tail units, and
 Ccp over the cascodes and the x6 mirror. The area went from 9148 to 9122 um2.
+
+## What the layout costs
+We compared the worst figure of every row with the amplifier and the divider extracted (make test
+in .ci/run at 542c2c2) against the schematic run at 8e6383e.
+
+| Row | Schematic, 8e6383e | Extracted, 542c2c2 |
+|---|---|---|
+| phase_margin | 50.46 deg | 49.44 deg |
+| recovery | 3.41 us | 3.52 us |
+| vout_low | 1.7934 V | 1.7943 V |
+| vout_high | 1.8092 V | 1.8080 V |
+| upstep_peak | 93.5 mV | 98.4 mV |
+| line_step_peak | 84.1 mV | 84.5 mV |
+| line_step_recovery | 2.39 us | 2.45 us |
+| ea_gain | 75.30 dB | 75.15 dB |
+
+Only vout_high moved by more than its noise (1.2 mV against 1 mV). Of that, 0.4 mV is on the
+schematic itself: with the cells as drawn, signoff sim dc --corner ff --at temp=120 --at vdd=3.6
+--schematic reads 1.8088 V, because the mirror drawn as four units and the pair's dummies draw new
+mismatch samples. The other 0.8 mV comes with the extracted netlist, whose devices are listed in
+Magic's order, so the same seed puts the draws on other devices. A 3 sigma bound from 30 samples
+is known to about 13 %, or 0.8 mV on its 6 mV. No row is missed, so nothing was mended.
+
+The up-step peak is no listed figure, but it moved by 5.0 mV at its worst point (ss_rc_low,
+120 C, 3.6 V, 0 pF: 93.4 mV on the schematic and 98.4 mV extracted, signoff sim loadstep with
+and without --schematic), which leaves 1.6 mV to its 100 mV limit. The extraction adds 1.19 pF
+of wiring in the amplifier and about 4.5 % on every MIM (signoff/pending, mim-plate-overlap).
+Which of them moves the peak was not isolated.
+
+## Start-up peak on a fast supply ramp
+Seen: the highest VOUT of a 1 us supply ramp at ss_rc_low, 120 C, 3.6 V, 0 pF rose from 1.817 V
+on the schematic to 1.878 V with the amplifier extracted (signoff sim powerup, with and without
+--schematic, at 542c2c2). Why: during the ramp the amplifier's enable enea follows VBAT until the
+bias runs, so the shutdown switch does not hold VG and the pass gate floats. VOUT follows the
+gate's capacitive division until enea falls near 1 us. The extracted amplifier puts 38 fF on OUT,
+and VG lags VBAT by about 50 mV more at 0.99 us (a scratch copy of the run deck that saved VG,
+enea and the amplifier's inner nets). Not mended: the startup row is met, and no row reads the
+peak. It stays in signoff/pending (start-peak), since the fix belongs in erdlo_bias's enable.
