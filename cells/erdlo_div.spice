@@ -4,7 +4,7 @@
 * 150 kOhm units, one on top
 * The ratio is set by unit count alone, so every unit has the same width, length and orientation.
 * Each unit is eight 80 um segments in series, drawn one per group of D B1 T B2 D, so a gradient
-* along the row moves every unit alike.
+* along the row moves every unit alike. 8 x 80 um with the seven extra pairs of heads gives 149.8 kOhm.
 XRt_1   VOUT  t1    VSS sky130_fd_pr__res_high_po w=1.41 l=80
 XRt_2   t1    t2    VSS sky130_fd_pr__res_high_po w=1.41 l=80
 XRt_3   t2    t3    VSS sky130_fd_pr__res_high_po w=1.41 l=80
@@ -46,7 +46,7 @@ XCff    FB    VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * LAG CAPACITOR
 * Cb = 6 pF makes FB a capacitive divider (0.13 x VOUT) above 0.21 MHz, so the outer loop crosses
 * below the Cc loop. It also makes FB lag VOUT by about 0.75 us, which erdlo_bias's soft-start covers.
-* Six units of Cff's size, because one 54.6 um plate is over the MIM's 30 um limit.
+* six units of Cff's size, inside the MIM generator's 30 um default, so both capacitors are one unit
 XCb     FB    VSS  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=6
 
 .ends erdlo_div
