@@ -12,7 +12,8 @@
 #   make blocks  the block benches of benches/blocks at tt (plain ngspice, the kit loaded by .lib,
 #                the kit's HSPICE compatibility mode set in build/blocks/init/.spiceinit)
 #
-# Needs: ngspice (45), signoff, python3 with pytest (make deps installs pytest into build/venv).
+# Needs: ngspice (45), signoff, python3 with pytest, numpy, scipy and matplotlib (make deps installs them
+# into build/venv).
 
 CONFIG  := signoff/erdlo.toml
 VENV    := build/venv
@@ -28,7 +29,7 @@ deps: $(PY)
 $(PY):
 	mkdir -p build
 	/usr/bin/python3 -m venv $(VENV)
-	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy scipy matplotlib
 
 run: deps
 	@for b in $(TYPICAL); do \
