@@ -257,27 +257,32 @@ def dc(folder):
     ], []
 
 
+def loop_gain_table(folder, stem):
+    """Loop gain from Middlebrook's double injection at the break: STEM_v.dat (voltage
+    injection: real and imaginary parts of v(vga) and v(vgb)) and STEM_i.dat (current injection
+    of 1 A AC into the break: real and imaginary parts of i(vinj), the part that flows into the
+    amplifier's side). Returns the frequencies and the complex loop gain."""
+    tv_tab = meas.read_table(os.path.join(folder, f"{stem}_v.dat"))
+    ti_tab = meas.read_table(os.path.join(folder, f"{stem}_i.dat"))
+    f = meas.column(tv_tab, "frequency")
+    if meas.column(ti_tab, "frequency") != f:
+        raise MeasureError(f"{stem}: the two injections have different frequencies")
+    vx = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vxr"), meas.column(tv_tab, "vxi"))]
+    vy = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vyr"), meas.column(tv_tab, "vyi"))]
+    ix = [complex(a, b) for a, b in zip(meas.column(ti_tab, "ixr"), meas.column(ti_tab, "ixi"))]
+    gain = []
+    for a, b, c in zip(vx, vy, ix):
+        if b == 0 or c == 1:
+            raise MeasureError(f"{stem}: degenerate injection")
+        gain.append(meas.loop_gain(-a / b, c / (1 - c)))
+    return f, gain
+
+
 def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
-    """Loop gain broken at VG by Middlebrook's double injection, one pair of
-    AC runs a load: stab_<load>_v.dat (voltage injection: real and imaginary
-    parts of v(vga) and v(vgb)) and stab_<load>_i.dat (current injection of
-    1 A AC into the break: real and imaginary parts of i(vinj), the part that
-    flows into the amplifier's side)."""
+    """Loop gain broken at VG, one pair of AC runs a load (stab_<load>_v.dat, stab_<load>_i.dat)."""
     out = []
     for name in loads:
-        tv_tab = meas.read_table(os.path.join(folder, f"stab_{name}_v.dat"))
-        ti_tab = meas.read_table(os.path.join(folder, f"stab_{name}_i.dat"))
-        f = meas.column(tv_tab, "frequency")
-        if meas.column(ti_tab, "frequency") != f:
-            raise MeasureError(f"{name}: the two injections have different frequencies")
-        vx = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vxr"), meas.column(tv_tab, "vxi"))]
-        vy = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vyr"), meas.column(tv_tab, "vyi"))]
-        ix = [complex(a, b) for a, b in zip(meas.column(ti_tab, "ixr"), meas.column(ti_tab, "ixi"))]
-        gain = []
-        for a, b, c in zip(vx, vy, ix):
-            if b == 0 or c == 1:
-                raise MeasureError(f"{name}: degenerate injection")
-            gain.append(meas.loop_gain(-a / b, c / (1 - c)))
+        f, gain = loop_gain_table(folder, f"stab_{name}")
         pm, fc = meas.phase_margin(f, gain)
         out.append(f"pm_deg = {pm:.6g}")
         out.append(f"ugf_mhz = {fc / 1e6:.6g}")
