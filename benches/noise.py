@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-ROOT = os.getcwd()
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
@@ -288,14 +288,18 @@ def figures(folders, gm_names, devices, units, op, cload, temp_c):
 
 # WHOLE REGULATOR
 
-def regulator_noise(top, load, netlist_resistors):
-    cols = read_columns(os.path.join(top, f"noise_{load}.dat"), allow_nan=True)
+def regulator_noise(path, netlist_resistors):
+    """The whole regulator's output noise, and at 10 kHz its sources: those that read nan (a
+    negative density), the share that the sources leave unexplained, and the res_high_po
+    bodies that make thermal noise, which must be every one in the netlist."""
+    name = os.path.basename(path)
+    cols = read_columns(path, allow_nan=True)
     f, total = cols["frequency"], cols["onoise_spectrum"]
     if not np.all(np.isfinite(total)) or np.any(total <= 0):
-        raise BenchError(f"noise_{load}.dat: the output noise is not a positive number")
+        raise BenchError(f"{name}: the output noise is not a positive number")
     k = int(np.argmin(np.abs(np.log(f / F_CHECK))))
     if abs(f[k] / F_CHECK - 1) > 1e-6:
-        raise BenchError(f"noise_{load}.dat: no point at {F_CHECK} Hz")
+        raise BenchError(f"{name}: no point at {F_CHECK} Hz")
     leaves = [n for n in cols if n.startswith("onoise") and n != "onoise_spectrum"
               and re.search(r"(\.1overf|\.id|\.ig[bds]|\.rb..|\.r[dgs]|_thermal|_1overf)$", n)]
     negative = [n for n in leaves if not np.isfinite(cols[n][k])]
@@ -303,7 +307,7 @@ def regulator_noise(top, load, netlist_resistors):
     bodies = [n for n in leaves if re.search(r"\.rbody_thermal$", n)]
     noisy = [n for n in bodies if cols[n][k] > 0]
     if len(noisy) < netlist_resistors:
-        raise BenchError(f"noise_{load}.dat: {len(noisy)} res_high_po bodies make thermal noise at "
+        raise BenchError(f"{name}: {len(noisy)} res_high_po bodies make thermal noise at "
                          f"10 kHz, the netlist has {netlist_resistors} with two different ends")
     return f, total, {"negative": len(negative), "unexplained": 1 - known / total[k] ** 2,
                       "resistors": len(noisy)}
@@ -339,7 +343,7 @@ def main():
         fl, gain = post.loop_gain_table(top, f"loop_{load}")
         block["loop"] = model.fit_loop(fl, gain, BAND[1])
         density = model.output_noise(f, block)
-        ft, tran, check = regulator_noise(top, load, resistors)
+        ft, tran, check = regulator_noise(os.path.join(top, f"noise_{load}.dat"), resistors)
         if ft.shape != f.shape or not np.allclose(ft, f):
             raise BenchError("the regulator's and the blocks' noise have different frequencies")
         k = int(np.argmin(np.abs(np.log(f / F_CHECK))))
