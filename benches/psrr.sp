@@ -1,4 +1,4 @@
-erdlo psrr: supply rejection at 1 kHz, 20 mA
+erdlo psrr: supply rejection at 1 kHz, 20 mA, and its spectrum from 10 Hz to 100 MHz
 * The operating point is Newton's, started from a transient power-up's last state on every net
 * (as in the stability bench); psrr_db is printed only where the two agree.
 .include cells/erdlo.spice
@@ -17,6 +17,8 @@ xdut vbat vss vout vref en vga vgb erdlo_loop
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * POWER-UP
 save $settle_nets @m.xdut.xbias.xmnb.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -54,10 +56,12 @@ let settled = abs(vout_o - $vout_tran) lt 1e-4 and abs(vg_o - $vg_tran) lt 1e-4 
 
 * REJECTION
 if settled
-  ac dec 10 100 10k
+  ac dec 10 10 100meg
   meas ac vout_db find vdb(vout) at=1e3
   let psrr = -vout_db
   echo "psrr_db = $&psrr"
+  let psrr_db = -vdb(vout)
+  wrdata psrr.dat psrr_db
 else
   echo "psrr: the operating point is not the power-up's settled state"
 end
