@@ -224,12 +224,10 @@ def plateaus(t, il, vbat, vout):
     return out
 
 
-def dc(folder):
-    """DC bench: a staircase in a transient. Load plateaus at the first VBAT
-    level (0 to 20 mA at VBAT = vdd); line plateaus at the highest load (VBAT
-    2.1 to 3.6 V at 20 mA). The no-load plateau's supply current is isup_ua."""
-    t, vbat, vout, il, isup = _columns(folder, "dc.dat", "time", "v(vbat)", "v(vout)", "i(vil)",
-                                       "i(vbat)")
+def dc_sweeps(folder):
+    """The dc bench's two sweeps from its staircase: (loads A, VOUT V) at the first VBAT level,
+    (VBAT V, VOUT V) at the highest load, and the end of the no-load plateau (s)."""
+    t, vbat, vout, il = _columns(folder, "dc.dat", "time", "v(vbat)", "v(vout)", "i(vil)")
     pts = plateaus(t, il, vbat, vout)
     if not pts:
         raise MeasureError("no plateau of constant load and VBAT")
@@ -246,7 +244,15 @@ def dc(folder):
     # the first plateau is the no-load one after the start; VBAT's current flows out of its +
     if abs(pts[0][0]) > 2e-8:
         raise MeasureError("the first plateau is not at no load")
-    t_idle = pts[0][3]
+    return (i_load, v_load), (v_bat, v_line), pts[0][3]
+
+
+def dc(folder):
+    """DC bench: a staircase in a transient. Load plateaus at the first VBAT
+    level (0 to 20 mA at VBAT = vdd); line plateaus at the highest load (VBAT
+    2.1 to 3.6 V at 20 mA). The no-load plateau's supply current is isup_ua."""
+    t, isup = _columns(folder, "dc.dat", "time", "i(vbat)")
+    (i_load, v_load), (v_bat, v_line), t_idle = dc_sweeps(folder)
     return [
         f"isup_ua = {-meas.mean(t, isup, t_idle - DC_AVG, t_idle) * 1e6:.6g}",
         f"vout_min = {min(v_load):.6f}",
@@ -257,6 +263,25 @@ def dc(folder):
     ], []
 
 
+def loop_gain_of(folder, name):
+    """Frequencies (Hz) and complex loop gain of one load of the stability bench, from its two
+    injections stab_<name>_v.dat and stab_<name>_i.dat."""
+    tv_tab = meas.read_table(os.path.join(folder, f"stab_{name}_v.dat"))
+    ti_tab = meas.read_table(os.path.join(folder, f"stab_{name}_i.dat"))
+    f = meas.column(tv_tab, "frequency")
+    if meas.column(ti_tab, "frequency") != f:
+        raise MeasureError(f"{name}: the two injections have different frequencies")
+    vx = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vxr"), meas.column(tv_tab, "vxi"))]
+    vy = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vyr"), meas.column(tv_tab, "vyi"))]
+    ix = [complex(a, b) for a, b in zip(meas.column(ti_tab, "ixr"), meas.column(ti_tab, "ixi"))]
+    gain = []
+    for a, b, c in zip(vx, vy, ix):
+        if b == 0 or c == 1:
+            raise MeasureError(f"{name}: degenerate injection")
+        gain.append(meas.loop_gain(-a / b, c / (1 - c)))
+    return f, gain
+
+
 def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
     """Loop gain broken at VG by Middlebrook's double injection, one pair of
     AC runs a load: stab_<load>_v.dat (voltage injection: real and imaginary
@@ -265,19 +290,7 @@ def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
     flows into the amplifier's side)."""
     out = []
     for name in loads:
-        tv_tab = meas.read_table(os.path.join(folder, f"stab_{name}_v.dat"))
-        ti_tab = meas.read_table(os.path.join(folder, f"stab_{name}_i.dat"))
-        f = meas.column(tv_tab, "frequency")
-        if meas.column(ti_tab, "frequency") != f:
-            raise MeasureError(f"{name}: the two injections have different frequencies")
-        vx = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vxr"), meas.column(tv_tab, "vxi"))]
-        vy = [complex(a, b) for a, b in zip(meas.column(tv_tab, "vyr"), meas.column(tv_tab, "vyi"))]
-        ix = [complex(a, b) for a, b in zip(meas.column(ti_tab, "ixr"), meas.column(ti_tab, "ixi"))]
-        gain = []
-        for a, b, c in zip(vx, vy, ix):
-            if b == 0 or c == 1:
-                raise MeasureError(f"{name}: degenerate injection")
-            gain.append(meas.loop_gain(-a / b, c / (1 - c)))
+        f, gain = loop_gain_of(folder, name)
         pm, fc = meas.phase_margin(f, gain)
         out.append(f"pm_deg = {pm:.6g}")
         out.append(f"ugf_mhz = {fc / 1e6:.6g}")
