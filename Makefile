@@ -49,6 +49,15 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && timeout 600 $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# DATASHEET
+# doc/datasheet.md's curves and characteristics from the run that make test leaves in build/signoff
+# (LABEL names the run in the captions and above the table)
+LABEL ?= signoff run in build/signoff/erdlo, erdlo_ea and erdlo_div
+.PHONY: datasheet
+
+datasheet: deps
+	$(PY) doc/datasheet.py build/signoff/erdlo --label "$(LABEL)"
+
 pytest: deps
 	$(PY) -m pytest -q tests
 

@@ -34,7 +34,7 @@ def _columns(folder, name, *columns):
     return [meas.column(tab, c) for c in columns]
 
 
-def _load_edges(t, il, direction):
+def load_edges(t, il, direction):
     """Starts of the steps of a load current (A) in one direction.
 
     A step is found where the load crosses the middle of its range; its start
@@ -62,8 +62,8 @@ def powerup(folder):
                                            "v(vout)", "i(vil)", "i(vgnd)")
 
     t_ramp = meas.first_reach(t, vbat, VBAT_START - 1e-6)
-    on = _load_edges(t, il, "up")
-    off = _load_edges(t, il, "down")
+    on = load_edges(t, il, "up")
+    off = load_edges(t, il, "down")
     en_up = meas.crossings(t, en, max(en) / 2, "up")
     en_dn = meas.crossings(t, en, max(en) / 2, "down")
     if len(on) != 2 or len(off) != 1 or not en_dn or len(en_up) < 2:
@@ -109,8 +109,8 @@ def loadstep(folder):
     amplifier draws from the pass gate, at its peak in the up step and at idle before it."""
     t, vout, il, ignd, ipd = _columns(folder, "loadstep.dat", "time", "v(vout)", "i(vil)",
                                       "i(vgnd)", "ipd")
-    ups = _load_edges(t, il, "up")
-    dns = _load_edges(t, il, "down")
+    ups = load_edges(t, il, "up")
+    dns = load_edges(t, il, "down")
     if len(ups) != 1 or len(dns) != 1 or not ups[0] < dns[0]:
         raise MeasureError(f"expected one up then one down step, got up {ups}, down {dns}")
     t_up, t_dn, t_end = ups[0], dns[0], t[-1]

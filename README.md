@@ -99,8 +99,8 @@ Run: make test in .ci/run on a fresh clone at commit 542c2c2 (signoff run -j 8 o
 ![VOUT after the EN restart](doc/startup.png)
 
 VOUT after the EN restart of the powerup bench at tt, 1 us supply ramp, drawn by
-doc/plot_startup.py from the powerup run folders of the whole sign-off run at 542c2c2 (tt, and
-tt with 50 pF at -40 and 120 C). The amplifier's reference ramps from 0 V with RC = 9.6 us once the bias runs, and the
+doc/datasheet.py from the powerup run folders of the whole sign-off run at 8cda990 (tt, and
+tt with 50 pF at -40 and 120 C), one of the datasheet's curves (doc/datasheet.md). The amplifier's reference ramps from 0 V with RC = 9.6 us once the bias runs, and the
 pass gate is held at VBAT until then. The nfet pair wakes near its threshold, so VOUT first sits
 at 0.3 to 0.8 V, is captured at 1.5 to 1.7 V and then follows the ramp. How the soft-start was
 reached is told in doc/failures.md.
@@ -184,7 +184,8 @@ depend on it, because every seed is fixed.
 - doc/: the one documentation folder. It holds error-budget.md, design_review.rst (every review
   finding, its fix and the run that covers it), crossings.md (the crossings of the ranges),
   failures.md (each design failure, its cause and fix), results.py (writes the results table
-  above from a sign-off run), plot_startup.py and startup.png, and the layout pictures.
+  above from a sign-off run), datasheet.md with its curves (PNG) and datasheet.py (writes its
+  curves and tables from a sign-off run, `make datasheet`), and the layout pictures.
 
 Not built yet, and listed in signoff/pending: the Python model and its noise bench, the
 datasheet, and the planted fault that comes with the model.
