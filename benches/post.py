@@ -34,7 +34,7 @@ def _columns(folder, name, *columns):
     return [meas.column(tab, c) for c in columns]
 
 
-def _load_edges(t, il, direction):
+def load_edges(t, il, direction):
     """Starts of the steps of a load current (A) in one direction.
 
     A step is found where the load crosses the middle of its range; its start
@@ -62,8 +62,8 @@ def powerup(folder):
                                            "v(vout)", "i(vil)", "i(vgnd)")
 
     t_ramp = meas.first_reach(t, vbat, VBAT_START - 1e-6)
-    on = _load_edges(t, il, "up")
-    off = _load_edges(t, il, "down")
+    on = load_edges(t, il, "up")
+    off = load_edges(t, il, "down")
     en_up = meas.crossings(t, en, max(en) / 2, "up")
     en_dn = meas.crossings(t, en, max(en) / 2, "down")
     if len(on) != 2 or len(off) != 1 or not en_dn or len(en_up) < 2:
@@ -109,8 +109,8 @@ def loadstep(folder):
     amplifier draws from the pass gate, at its peak in the up step and at idle before it."""
     t, vout, il, ignd, ipd = _columns(folder, "loadstep.dat", "time", "v(vout)", "i(vil)",
                                       "i(vgnd)", "ipd")
-    ups = _load_edges(t, il, "up")
-    dns = _load_edges(t, il, "down")
+    ups = load_edges(t, il, "up")
+    dns = load_edges(t, il, "down")
     if len(ups) != 1 or len(dns) != 1 or not ups[0] < dns[0]:
         raise MeasureError(f"expected one up then one down step, got up {ups}, down {dns}")
     t_up, t_dn, t_end = ups[0], dns[0], t[-1]
@@ -224,12 +224,10 @@ def plateaus(t, il, vbat, vout):
     return out
 
 
-def dc(folder):
-    """DC bench: a staircase in a transient. Load plateaus at the first VBAT
-    level (0 to 20 mA at VBAT = vdd); line plateaus at the highest load (VBAT
-    2.1 to 3.6 V at 20 mA). The no-load plateau's supply current is isup_ua."""
-    t, vbat, vout, il, isup = _columns(folder, "dc.dat", "time", "v(vbat)", "v(vout)", "i(vil)",
-                                       "i(vbat)")
+def dc_sweeps(folder):
+    """The dc bench's two sweeps from its staircase: (loads A, VOUT V) at the first VBAT level,
+    (VBAT V, VOUT V) at the highest load, and the end of the no-load plateau (s)."""
+    t, vbat, vout, il = _columns(folder, "dc.dat", "time", "v(vbat)", "v(vout)", "i(vil)")
     pts = plateaus(t, il, vbat, vout)
     if not pts:
         raise MeasureError("no plateau of constant load and VBAT")
@@ -246,7 +244,15 @@ def dc(folder):
     # the first plateau is the no-load one after the start; VBAT's current flows out of its +
     if abs(pts[0][0]) > 2e-8:
         raise MeasureError("the first plateau is not at no load")
-    t_idle = pts[0][3]
+    return (i_load, v_load), (v_bat, v_line), pts[0][3]
+
+
+def dc(folder):
+    """DC bench: a staircase in a transient. Load plateaus at the first VBAT
+    level (0 to 20 mA at VBAT = vdd); line plateaus at the highest load (VBAT
+    2.1 to 3.6 V at 20 mA). The no-load plateau's supply current is isup_ua."""
+    t, isup = _columns(folder, "dc.dat", "time", "i(vbat)")
+    (i_load, v_load), (v_bat, v_line), t_idle = dc_sweeps(folder)
     return [
         f"isup_ua = {-meas.mean(t, isup, t_idle - DC_AVG, t_idle) * 1e6:.6g}",
         f"vout_min = {min(v_load):.6f}",
@@ -276,6 +282,11 @@ def loop_gain_table(folder, stem):
             raise MeasureError(f"{stem}: degenerate injection")
         gain.append(meas.loop_gain(-a / b, c / (1 - c)))
     return f, gain
+
+
+def loop_gain_of(folder, name):
+    """Frequencies (Hz) and complex loop gain of one load of the stability bench."""
+    return loop_gain_table(folder, f"stab_{name}")
 
 
 def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
