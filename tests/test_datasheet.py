@@ -266,6 +266,21 @@ def test_sheet_from_a_run(run):
     assert f"mean - 3 sigma {low:.4f} V" in curves
 
 
+def add_mismatch(run, low, high):
+    with open(run / "spec" / "values.csv", "a") as fh:
+        fh.write(f'vout_low,"tt temp=-40 vdd=2.1, 3sigma of 30 samples",{low},V,schematic\n'
+                 f'vout_high,"tt temp=-40 vdd=3.6, 3sigma of 30 samples",{high},V,schematic\n')
+
+
+def test_model_apart_from_the_mismatch_run_is_listed(run):
+    place(run, "noise", "tt_cload_0.0_temp_-40", "noise_ok")
+    add_mismatch(run, 1.7900, 1.8061)
+    res = make_sheet(run)
+    assert res.returncode == 0, res.stderr
+    text = (run.parent / "doc" / "datasheet.md").read_text()
+    assert "Beyond 2.5 mV of the dc bench's: tt, -40 C, mean - 3 sigma: +4.5 mV" in text
+
+
 def test_noise_curve_from_the_noise_runs_worst(run):
     place(run, "noise", "tt_cload_0.0_temp_-40", "noise_ok")
     worse = place(run, "noise", "ff_cload_5e-11_temp_120", "noise_ok")
@@ -278,9 +293,14 @@ def test_noise_curve_from_the_noise_runs_worst(run):
             vm = f"{float(vt) * 10 ** (2 / 20):.7e}"
         rows.append(",".join([f, load, vt, vm]))
     (worse / "noise_density.csv").write_text("\n".join(rows) + "\n")
+    add_mismatch(run, 1.7944, 1.8061)
     res = make_sheet(run)
     assert res.returncode == 0, res.stderr
     text = (run.parent / "doc" / "datasheet.md").read_text()
+    assert "| tt | -40 C | 1.8002 V | 1.90 mV | 1.7945 V | 1.7944 V | 1.8059 V | 1.8061 V |" in text
+    assert "| tt | -40 C | 100.5 nV/rtHz | 100.0 nV/rtHz | 99.5 nV/rtHz | 100.0 nV/rtHz | " \
+           "31.5 uVrms | 31.6 uVrms |" in text
+    assert "Every model figure lies within 2.5 mV of the dc bench's." in text
     assert "(noise.png)" in text
     assert "at ff at 120 C, 3.6 V, 50 pF, where the model is farthest from the transistors at " \
            "10 kHz (2.00 dB)" in text
@@ -367,3 +387,47 @@ def test_garbled_noise_fails(run, edit):
 def test_noise_run_without_its_density_fails(run):
     place(run, "noise", "tt_cload_0.0_temp_-40", "noise_ok", [])
     assert "noise_density.csv" in unchanged(run, make_sheet(run))
+
+
+# MODEL
+
+def test_command_figures_of_a_noise_run(tmp_path):
+    log = tmp_path / "command.log"
+    lines = [f"{name} = {k + 1}.5" for k, name in enumerate(datasheet.MODEL_FIGURES)]
+    log.write_text("noise: something said\n" + "\n".join(lines) + "\n")
+    found = datasheet.command_figures(log)
+    assert found["model_10k_nv_lo"] == 1.5
+    assert found["vout_model_high_v"] == len(datasheet.MODEL_FIGURES) + 0.5
+
+
+def test_command_figures_missing_or_twice_fails(tmp_path):
+    log = tmp_path / "command.log"
+    lines = [f"{name} = 1" for name in datasheet.MODEL_FIGURES]
+    log.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.command_figures(log)
+    log.write_text("\n".join(lines + lines[:1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.command_figures(log)
+    log.write_text("\n".join(lines[1:] + [lines[0].replace("= 1", "= one")]) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.command_figures(log)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.command_figures(tmp_path / "none.log")
+
+
+@pytest.mark.parametrize("first, second", [(1.794, 1.806), (1.806, 1.794)])
+def test_mismatch_figures_at_one_corner_and_temperature(first, second):
+    values = [("vout_low", "ss temp=120.0 vdd=2.1, 3sigma of 30 samples", first, "V", "x"),
+              ("vout_low", "ss temp=120.0 vdd=3.6, 3sigma of 30 samples", second, "V", "x"),
+              ("vout_low", "ss temp=-40 vdd=2.1, 3sigma of 30 samples", 1.70, "V", "x"),
+              ("vout_low", "tt temp=120 vdd=2.1, 3sigma of 30 samples", 1.90, "V", "x")]
+    assert datasheet.mismatch_figures(values, "vout_low", "ss", 120.0) == (1.794, 1.806)
+
+
+def test_mismatch_figures_missing_fails():
+    values = [("vout_low", "ss temp=120 vdd=2.1, 3sigma of 30 samples", 1.8, "V", "x")]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mismatch_figures(values, "vout_high", "ss", 120.0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mismatch_figures(values, "vout_low", "ff", 120.0)
