@@ -112,6 +112,10 @@ def table_lines(specs, rows, prefix, drawn, block=False):
             continue
         status = row["Status"]
         netlist = netlist_of(status, drawn)
+        if spec.get("figure") == "noise.model_err_db":
+            netlist = f"model against the transistors ({netlist})" if netlist else "model"
+        elif spec.get("figure", "").startswith("noise."):
+            netlist = "model"
         verdict = status.split(" on the ")[0].replace(" (stretch)", "")
         if verdict != "met":
             verdict += ", pending (signoff/pending)"

@@ -85,3 +85,15 @@ def test_netlist_column_names_the_extracted_cells():
 def test_drawn_cells_read_from_the_configurations():
     assert results.config_drawn("erdlo_div", ROOT) == ["erdlo_div"]
     assert set(results.config_drawn("erdlo", ROOT)) == {"erdlo_ea", "erdlo_div"}
+
+
+def test_noise_rows_name_the_model():
+    table = CASE + ("| Model against transistors: output noise density at 10 kHz | at most 1.5 | 0.0045 | dB "
+                    "| ss | 0.0001 | 0.0045 | met on the schematic |\n"
+                    "| Output noise 10 Hz to 100 kHz, from the model | at most 150 | 39.9 | uV | ss | 25.3 "
+                    "| 39.9 | met on the schematic (stretch) |\n")
+    out = results.render(specs(), results.read_table(table), "a run", [], ["erdlo_ea"]).splitlines()
+    model = next(line for line in out if line.startswith("| noise_model |"))
+    total = next(line for line in out if line.startswith("| noise_total |"))
+    assert model.endswith("| met | model against the transistors (erdlo_ea extracted, the rest schematic) |")
+    assert total.endswith("| met; a stretch row, it gates nothing | model |")

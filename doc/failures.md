@@ -596,3 +596,17 @@ gate's capacitive division until enea falls near 1 us. The extracted amplifier p
 and VG lags VBAT by about 50 mV more at 0.99 us (a scratch copy of the run deck that saved VG,
 enea and the amplifier's inner nets). Not mended: the startup row is met, and no row reads the
 peak. It stays in signoff/pending (start-peak), since the fix belongs in erdlo_bias's enable.
+
+## Noise bench: the loop gain read 27 dB
+Seen: the first cut of benches/noise/regulator.sp read a loop gain of 27 dB at 10 Hz with a phase
+of 180 deg at tt, 27 C, 20 mA, against the stability bench's loop of over 100 dB at the same point.
+Why: VREF's source carried `ac 1` as the input of the .noise analysis, and it stayed on through the
+two injections at VG, so the AC runs that were meant to carry one excitation carried two. Fix:
+VREF's source has `ac 0` in the netlist, is set to 1 for the .noise analysis alone and set back to
+0 after it. The loop then reads 105 to 108 dB at 10 Hz with its dominant pole near 3 Hz.
+
+## Noise bench: alter with a variable in its name
+Seen: the amplifier deck's five AC runs, one for each excitation (VREF and the four bias lines),
+wrote transfers of exactly zero, and the model stopped on a zero DC gain. Why: `alter @$src[acmag]`
+inside a `foreach` does not substitute the loop variable, and ngspice gives no error. Fix: the five
+runs are written out, each with its own `alter` lines.
