@@ -90,5 +90,26 @@ blocks:
 crossings: deps
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) benches/crossings.py 3
 
+# LONG SWEEPS
+# outside CI; results in doc/sweeps.md (doc/sweeps.py prints their tables)
+.PHONY: mismatch300 vout-temp
+SWEEPS := build/sweeps
+SIM    := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) dc
+
+# 300 mismatch samples at the worst corner of each 30-sample row: vout_low at ss, 120 C, 2.1 V and
+# vout_high at ff, 120 C, 3.6 V. Both runs go ahead, and the table is printed even if one fails.
+mismatch300: deps layout
+	@status=0; \
+	$(SIM) --corner ss --at temp=120 --at vdd=2.1 --samples 300 -j $(JOBS) --out $(SWEEPS)/mismatch300-ss || status=1; \
+	$(SIM) --corner ff --at temp=120 --at vdd=3.6 --samples 300 -j $(JOBS) --out $(SWEEPS)/mismatch300-ff || status=1; \
+	$(PY) doc/sweeps.py mismatch vout_low=$(SWEEPS)/mismatch300-ss vout_high=$(SWEEPS)/mismatch300-ff || status=1; \
+	exit $$status
+
+# VOUT over -40 to 120 C in 10 C steps at tt, ss and ff, without mismatch; table and doc/vout_temp.png
+TEMPS := $(shell seq -s, -40 10 120)
+vout-temp: deps layout
+	$(SIM) --corner tt,ss,ff --at temp=$(TEMPS) --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp
+	$(PY) doc/sweeps.py temp $(SWEEPS)/vout-temp --plot doc/vout_temp.png
+
 clean:
 	rm -rf build/signoff build/blocks build/crossings build/layout
