@@ -106,10 +106,11 @@ mismatch300: deps layout
 	exit $$status
 
 # VOUT over -40 to 120 C in 10 C steps at tt, ss and ff, without mismatch; table and doc/vout_temp.png
+# Each corner's input is given with --at, because line_reg's row would otherwise hold the dc bench at 2.1 V.
 TEMPS := $(shell seq -s, -40 10 120)
 vout-temp: deps layout
-	$(SIM) --corner tt,ss,ff --at temp=$(TEMPS) --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp
-	$(PY) doc/sweeps.py temp $(SWEEPS)/vout-temp --plot doc/vout_temp.png
-
-clean:
-	rm -rf build/signoff build/blocks build/crossings build/layout
+	$(SIM) --corner tt --at temp=$(TEMPS) --at vdd=3.0 --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp-tt
+	$(SIM) --corner ss --at temp=$(TEMPS) --at vdd=2.1 --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp-ss
+	$(SIM) --corner ff --at temp=$(TEMPS) --at vdd=3.6 --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp-ff
+	$(PY) doc/sweeps.py temp $(SWEEPS)/vout-temp-tt $(SWEEPS)/vout-temp-ss $(SWEEPS)/vout-temp-ff \
+	  --plot doc/vout_temp.png

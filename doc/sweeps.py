@@ -36,7 +36,8 @@ def read_figures(run):
 
 
 def runs(folder):
-    """Each dc run folder of a signoff sim with its corner, temperature and sample (None without mismatch)."""
+    """Each dc run folder of a signoff sim with its corner, temperature, input (None if the name has none)
+    and sample (None without mismatch)."""
     bench = Path(folder) / "spec" / "dc"
     if not bench.is_dir():
         raise SweepError(f"{folder}: no spec/dc run folders")
@@ -45,8 +46,9 @@ def runs(folder):
         match = RUN.fullmatch(run.name)
         if not run.is_dir() or not match:
             continue
-        sample = match["sample"]
-        found.append((match["corner"], float(match["temp"]), None if sample is None else int(sample), run))
+        vdd, sample = match["vdd"], match["sample"]
+        found.append((match["corner"], float(match["temp"]), None if vdd is None else float(vdd),
+                      None if sample is None else int(sample), run))
     if not found:
         raise SweepError(f"{folder}: no dc run folders")
     return found
@@ -73,7 +75,7 @@ def statistics(values):
 
 def samples(folder, name):
     """The figure of every mismatch sample in a folder, in sample order, with the run's corner and temperature."""
-    found = sorted((s, corner, temp, run) for corner, temp, s, run in runs(folder) if s is not None)
+    found = sorted((s, corner, temp, run) for corner, temp, _, s, run in runs(folder) if s is not None)
     if not found:
         raise SweepError(f"{folder}: no mismatch samples")
     numbers = [s for s, _, _, _ in found]
@@ -102,22 +104,32 @@ def mismatch_table(pairs):
 
 
 # TEMPERATURE
-def temperature_sweep(folder):
-    """{corner: [(temp, vout_min, vout_max)]} in rising temperature, corners in the order tt, ss, ff, others."""
+def temperature_sweep(folders):
+    """{(corner, vdd): [(temp, vout_min, vout_max)]} in rising temperature, corners in the order tt, ss, ff, others."""
     curves = {}
-    for corner, temp, sample, run in runs(folder):
-        if sample is not None:
-            raise SweepError(f"{run}: a mismatch sample in a sweep without mismatch")
-        curves.setdefault(corner, []).append((temp, figure(run, "vout_min"), figure(run, "vout_max")))
+    for folder in folders:
+        for corner, temp, vdd, sample, run in runs(folder):
+            if sample is not None:
+                raise SweepError(f"{run}: a mismatch sample in a sweep without mismatch")
+            points = curves.setdefault((corner, vdd), [])
+            if any(t == temp for t, _, _ in points):
+                raise SweepError(f"{run}: a second run of {corner} at {temp:g} C")
+            points.append((temp, figure(run, "vout_min"), figure(run, "vout_max")))
     order = {"tt": 0, "ss": 1, "ff": 2}
-    return {corner: sorted(curves[corner]) for corner in sorted(curves, key=lambda c: (order.get(c, 3), c))}
+    keys = sorted(curves, key=lambda k: (order.get(k[0], 3), k[0], k[1] or 0.0))
+    return {key: sorted(curves[key]) for key in keys}
+
+
+def label(key):
+    corner, vdd = key
+    return corner if vdd is None else f"{corner} {vdd:g} V"
 
 
 def temperature_table(curves):
     corners = list(curves)
     temps = sorted({t for points in curves.values() for t, _, _ in points})
     lookup = {(corner, t): (low, high) for corner, points in curves.items() for t, low, high in points}
-    head = "| Temp (C) | " + " | ".join(f"{c} vout_min (V) | {c} vout_max (V)" for c in corners) + " |"
+    head = "| Temp (C) | " + " | ".join(f"{label(c)} vout_min (V) | {label(c)} vout_max (V)" for c in corners) + " |"
     lines = [head, "|---|" + "---|---|" * len(corners)]
     for t in temps:
         cells = []
@@ -135,11 +147,11 @@ def plot(curves, path, source):
 
     fig, ax = plt.subplots(figsize=(6.0, 3.4), dpi=100)
     colours = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
-    for corner, points in curves.items():
+    for key, points in curves.items():
         temps = [p[0] for p in points]
-        colour = colours.get(corner, "tab:gray")
-        ax.plot(temps, [p[2] for p in points], "-o", ms=3, color=colour, label=f"{corner} vout_max")
-        ax.plot(temps, [p[1] for p in points], "--", color=colour, label=f"{corner} vout_min")
+        colour = colours.get(key[0], "tab:gray")
+        ax.plot(temps, [p[2] for p in points], "-o", ms=3, color=colour, label=f"{label(key)} vout_max")
+        ax.plot(temps, [p[1] for p in points], "--", color=colour, label=f"{label(key)} vout_min")
     ax.set_xlabel("Temperature (C)")
     ax.set_ylabel("VOUT (V)")
     ax.grid(True, lw=0.4)
@@ -155,7 +167,7 @@ def main(argv):
     mm = sub.add_parser("mismatch", help="statistics of the 300-sample dc runs")
     mm.add_argument("pairs", nargs="+", metavar="ROW=FOLDER")
     temp = sub.add_parser("temp", help="vout_min and vout_max over temperature")
-    temp.add_argument("folder")
+    temp.add_argument("folders", nargs="+", metavar="FOLDER")
     temp.add_argument("--plot")
     args = parser.parse_args(argv)
 
@@ -169,10 +181,10 @@ def main(argv):
                 pairs.append((row, folder))
             print(mismatch_table(pairs))
         else:
-            curves = temperature_sweep(args.folder)
+            curves = temperature_sweep(args.folders)
             print(temperature_table(curves))
             if args.plot:
-                plot(curves, args.plot, args.folder)
+                plot(curves, args.plot, ", ".join(args.folders))
     except SweepError as error:
         print(f"doc/sweeps.py: {error}", file=sys.stderr)
         return 1

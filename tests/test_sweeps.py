@@ -72,18 +72,30 @@ def test_samples_in_number_order(tmp_path):
 
 
 def test_temperature_sweep_order_and_values(tmp_path):
-    folder = tmp_path / "temp"
-    for corner, offset in (("ff", 0.004), ("tt", 0.0), ("ss", -0.004)):
+    # one folder a corner, each at its own input, as make vout-temp runs them
+    folders = []
+    for corner, vdd, offset in (("ff", 3.6, 0.004), ("tt", 3.0, 0.0), ("ss", 2.1, -0.004)):
+        folder = tmp_path / corner
         for t in (120, -10, -40, 0):
-            write_run(folder, f"{corner}_temp_{t}", {"vout_min": 1.8 + offset + 1e-5 * t,
-                                                      "vout_max": 1.801 + offset + 1e-5 * t})
-    curves = sweeps.temperature_sweep(folder)
-    assert list(curves) == ["tt", "ss", "ff"]
-    assert [p[0] for p in curves["ss"]] == [-40, -10, 0, 120]
-    assert curves["ss"][0][1:] == pytest.approx((1.7956, 1.7966), abs=1e-12)
+            write_run(folder, f"{corner}_temp_{t}.0_vdd_{vdd}", {"vout_min": 1.8 + offset + 1e-5 * t,
+                                                                 "vout_max": 1.801 + offset + 1e-5 * t})
+        folders.append(folder)
+    curves = sweeps.temperature_sweep(folders)
+    assert list(curves) == [("tt", 3.0), ("ss", 2.1), ("ff", 3.6)]
+    assert [p[0] for p in curves[("ss", 2.1)]] == [-40, -10, 0, 120]
+    assert curves[("ss", 2.1)][0][1:] == pytest.approx((1.7956, 1.7966), abs=1e-12)
     lines = sweeps.temperature_table(curves).splitlines()
+    assert lines[0].startswith("| Temp (C) | tt 3 V vout_min (V) | tt 3 V vout_max (V) | ss 2.1 V")
     assert lines[2].split("|")[1].strip() == "-40"
     assert [c.strip() for c in lines[-1].split("|")[2:4]] == ["1.80120", "1.80220"]
+
+
+def test_temperature_run_twice_fails(tmp_path):
+    first, second = tmp_path / "a", tmp_path / "b"
+    write_run(first, "tt_temp_27.0_vdd_3.0", {"vout_min": 1.8, "vout_max": 1.8})
+    write_run(second, "tt_temp_27.0_vdd_3.0", {"vout_min": 1.7, "vout_max": 1.7})
+    with pytest.raises(sweeps.SweepError, match="second run"):
+        sweeps.temperature_sweep([first, second])
 
 
 def test_temperature_plot_is_small(tmp_path):
@@ -127,14 +139,14 @@ def test_nan_figure_fails(tmp_path):
     folder = tmp_path / "temp"
     write_run(folder, "tt_temp_27", {"vout_min": "nan", "vout_max": 1.8})
     with pytest.raises(sweeps.SweepError, match="vout_min is nan"):
-        sweeps.temperature_sweep(folder)
+        sweeps.temperature_sweep([folder])
 
 
 def test_figure_left_out_fails(tmp_path):
     folder = tmp_path / "temp"
     write_run(folder, "tt_temp_27", {"vout_max": 1.8})
     with pytest.raises(sweeps.SweepError, match="no vout_min"):
-        sweeps.temperature_sweep(folder)
+        sweeps.temperature_sweep([folder])
 
 
 def test_unknown_row_and_bad_pair_fail(tmp_path):
