@@ -130,6 +130,15 @@ layout fault (tests/faults/divider_fb_on_dummy.patch, the FB end of one segment 
 dummy beside it) and requires LVS to fail there. signoff/erdlo.toml simulates the same two
 extracted netlists in every bench.
 
+signoff/erdlo_div.toml plants a ratio fault as well (tests/faults/divider_top_nine_segments.patch).
+A strap takes the dummy at the right end of the row into the top unit as a ninth segment, in the
+schematic and the layout alike, so LVS still matches but R_top/R_bot is 9/16. The divider's ratio
+(FB/VOUT) falls from 2/3 to 16/25, and the output that it sets (div.vout_set) rises by 75.0 mV, from a mean
+of 1.8001 V to 1.8751 V over 30 samples at tt (`signoff sim signoff/erdlo_div.toml div --corner tt
+-j 2` at 53e2be1, on the product and on a copy with the patch applied). The div_vout row must fail
+there, and in the faults check of `signoff run` at 53e2be1 every corner and temperature lies
+outside the window (1.8733 to 1.8769 V).
+
 ## Layout
 
 The amplifier and the divider are drawn by one Magic script each (layout/erdlo_ea.tcl,
@@ -161,6 +170,8 @@ virtual environment with pytest in build/.
     make layout  # the drawn blocks' GDS into build/layout (Magic)
     make blocks  # the block benches (benches/blocks/) at tt, in plain ngspice
     make crossings  # block benches and regulator benches at the crossings of the ranges (doc/crossings.md)
+    make mismatch300  # the dc bench with 300 mismatch samples at vout_low's and vout_high's worst corners (doc/sweeps.md)
+    make vout-temp  # VOUT from -40 to 120 C at tt, ss and ff (doc/sweeps.md, doc/vout_temp.png)
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test` with JOBS (ngspice
 runs side by side, one thread each) set to the machine's cores, at most 8. The figures do not
@@ -183,7 +194,8 @@ depend on it, because every seed is fixed.
   their inputs in tests/cases/ (pytest).
 - doc/: the one documentation folder. It holds error-budget.md, design_review.rst (every review
   finding, its fix and the run that covers it), crossings.md (the crossings of the ranges),
-  failures.md (each design failure, its cause and fix), results.py (writes the results table
+  failures.md (each design failure, its cause and fix), sweeps.md with sweeps.py and vout_temp.png
+  (the long sweeps), results.py (writes the results table
   above from a sign-off run), plot_startup.py and startup.png, and the layout pictures.
 
 Not built yet, and listed in signoff/pending: the Python model and its noise bench, the
