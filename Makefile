@@ -99,5 +99,27 @@ blocks:
 crossings: deps
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) benches/crossings.py 3
 
-clean:
-	rm -rf build/signoff build/blocks build/crossings build/layout
+# LONG SWEEPS
+# outside CI; results in doc/sweeps.md (doc/sweeps.py prints their tables)
+.PHONY: mismatch300 vout-temp
+SWEEPS := build/sweeps
+SIM    := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) dc
+
+# 300 mismatch samples at the worst corner of each 30-sample row: vout_low at ss, 120 C, 2.1 V and
+# vout_high at ff, 120 C, 3.6 V. Both runs go ahead, and the table is printed even if one fails.
+mismatch300: deps layout
+	@status=0; \
+	$(SIM) --corner ss --at temp=120 --at vdd=2.1 --samples 300 -j $(JOBS) --out $(SWEEPS)/mismatch300-ss || status=1; \
+	$(SIM) --corner ff --at temp=120 --at vdd=3.6 --samples 300 -j $(JOBS) --out $(SWEEPS)/mismatch300-ff || status=1; \
+	$(PY) doc/sweeps.py mismatch vout_low=$(SWEEPS)/mismatch300-ss vout_high=$(SWEEPS)/mismatch300-ff || status=1; \
+	exit $$status
+
+# VOUT over -40 to 120 C in 10 C steps at tt, ss and ff, without mismatch; table and doc/vout_temp.png
+# Each corner's input is given with --at, because line_reg's row would otherwise hold the dc bench at 2.1 V.
+TEMPS := $(shell seq -s, -40 10 120)
+vout-temp: deps layout
+	$(SIM) --corner tt --at temp=$(TEMPS) --at vdd=3.0 --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp-tt
+	$(SIM) --corner ss --at temp=$(TEMPS) --at vdd=2.1 --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp-ss
+	$(SIM) --corner ff --at temp=$(TEMPS) --at vdd=3.6 --samples 0 -j $(JOBS) --out $(SWEEPS)/vout-temp-ff
+	$(PY) doc/sweeps.py temp $(SWEEPS)/vout-temp-tt $(SWEEPS)/vout-temp-ss $(SWEEPS)/vout-temp-ff \
+	  --plot doc/vout_temp.png
