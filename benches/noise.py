@@ -366,7 +366,7 @@ def main():
                 f"unexplained_pct_{tag} = {100 * check['unexplained']:.3g}",
                 f"res_noisy_{tag} = {check['resistors']}",
                 f"ea_offset_mv_{tag} = {error['offset'] * 1e3:.6g}",
-                f"ea_gain_db_{tag} = {error['gain_db']:.6g}"]
+                f"ea_gain_10hz_db_{tag} = {error['gain_db']:.6g}"]
         rows += [(fq, amps, t, m) for fq, t, m in zip(f, tran, density)]
 
     with open(os.path.join(top, "noise_density.csv"), "w") as fh:

@@ -142,7 +142,7 @@ Findings
        lets Newton solve from there. The log prints VOUT, VG and the bias core's current at the
        operating point and at the end of the power-up, and the bench gives no figure where they
        differ. The failing crossing is the corner ss_rc_low of signoff/erdlo.toml.
-     - stability, psrr and ea_gain logs; corner ss_rc_low; tests/test_settle.py
+     - stability, psrr, ea_gain and noise logs (the noise bench's whole-regulator deck, benches/noise/regulator.sp, takes its .noise operating point the same way); corner ss_rc_low; tests/test_settle.py
      - Fixed
    * - D5
      - dc, tt, 27 C, 3.0 V: load_reg = 0.0032 mV/mA is judged not measured, as if a unit

@@ -111,6 +111,29 @@ The highest VOUT of any start, over the five corners at -40 and 120 C, 0 and 50 
 runs, and is open in signoff/pending (start-peak). Before the soft-start and the amplifier's
 enable hold, the starts peaked at 2.05 to 3.32 V (doc/failures.md).
 
+## Noise and the model
+
+The Python model (model/erdlo_model.py, numpy and scipy) gives VOUT's noise density and its
+output error from the blocks' own figures at each corner. The noise bench (benches/noise.py, a
+command bench of signoff/erdlo.toml) powers the regulator up at 0.1 and 20 mA, takes Newton's
+operating point from the settled state as the AC benches do, and then runs each block alone at
+that point (benches/noise/): the amplifier's input-referred noise and the transfer of its four
+bias lines, the reference feed at vrs (the 10 kOhm source and the bypass), the divider's noise
+and ratio, the pass device's and the sink's current noise, and the loop gain at VG, fitted with
+two poles below 100 kHz. The model adds the input sources in power, takes them to VOUT through
+(1/beta) T/(1 + T), and is compared at 10 kHz with the whole regulator's .noise (row noise_model).
+Its integral from 10 Hz to 100 kHz is the stretch row noise_total. Its output error is
+(VREF + offset)/beta from the same runs, with a sigma from the threshold mismatch of the pair, the
+folded sources and the mirror, weighted by their gm, and from the divider's segments.
+
+The bench checks the .noise traps of the kit. Every res_high_po whose ends differ must make
+thermal noise at 10 kHz, or the bench fails. The kit gives fully-on nfet_g5v0d10v5 switches a
+negative thermal noise, which ngspice prints as nan: 5 to 10 switches of the bias read so, among
+them the reference bypass XMSB1 at some corners, and the bench prints their count and the share of
+the total that the other sources leave unexplained (at most 0.06 % of the power in the run at
+0309bb6, signoff/pending noise-switches). The model's and the transistors' figures, and the
+model's output beside the dc bench's 30 samples, are in doc/datasheet.md.
+
 ## Sign-off
 
 erdlo needs `signoff`, the sign-off command of the project's machines. It is not part of this
@@ -137,7 +160,10 @@ schematic and the layout alike, so LVS still matches but R_top/R_bot is 9/16. Th
 of 1.8001 V to 1.8751 V over 30 samples at tt (`signoff sim signoff/erdlo_div.toml div --corner tt
 -j 2` at 53e2be1, on the product and on a copy with the patch applied). The div_vout row must fail
 there, and in the faults check of `signoff run` at 53e2be1 every corner and temperature lies
-outside the window (1.8733 to 1.8769 V).
+outside the window (1.8733 to 1.8769 V). The slip moves the model's output by the same amount,
+because the model takes the ratio from its own run of the divider: vout_model_v reads 1.80014 V on
+the product and 1.87514 V with the patch (noise bench, `signoff sim signoff/erdlo.toml noise
+--corner tt --at temp=-40` at 0309bb6, 0 pF).
 
 ## Layout
 
@@ -163,7 +189,7 @@ the extraction moved is in doc/failures.md.
 ## Use
 
 ngspice, Magic, Netgen, KLayout, signoff and the SKY130 kit under PDK_ROOT are the machine's. The Makefile makes a Python
-virtual environment with pytest in build/.
+virtual environment with pytest, numpy, scipy and matplotlib in build/.
 
     make run     # the whole regulator at the typical corner: prints each bench's figures
     make test    # the project's own tests, then signoff run on every configuration in signoff/, then signoff/pending
@@ -172,6 +198,7 @@ virtual environment with pytest in build/.
     make crossings  # block benches and regulator benches at the crossings of the ranges (doc/crossings.md)
     make mismatch300  # the dc bench with 300 mismatch samples at vout_low's and vout_high's worst corners (doc/sweeps.md)
     make vout-temp  # VOUT from -40 to 120 C at tt, ss and ff (doc/sweeps.md, doc/vout_temp.png)
+    make datasheet LABEL="..."  # doc/datasheet.md's tables and curves from build/signoff/erdlo*
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test` with JOBS (ngspice
 runs side by side, one thread each) set to the machine's cores, at most 8. The figures do not
@@ -181,15 +208,17 @@ depend on it, because every seed is fixed.
 
 - cells/: one block a file, hand-written SPICE, with the reason for each size beside its device.
 - benches/: the sign-off benches, plain ngspice decks (powerup, dc, stability, loadstep,
-  linestep, psrr, iq, ea_gain, div). benches/post.py and benches/meas.py turn their waveforms into
+  linestep, psrr, iq, ea_gain, div), and the noise bench, benches/noise.py with its block
+  decks in benches/noise/. benches/post.py and benches/meas.py turn their waveforms into
   figures. benches/settle.py types out benches/settle.inc, the nodesets that put each AC bench's
   operating point at its power-up's settled state. benches/crossings.py and crossings.toml run the
   crossings. benches/blocks/ holds the block benches.
+- model/: erdlo_model.py, the Python model of output noise and output error.
 - layout/: the Magic scripts of the drawn amplifier and divider, and plot.py for their pictures.
 - signoff/: the locked limits' copies, erdlo.toml (cells, benches, corners, the project's own rows
   and the fault), erdlo_ea.toml, erdlo_div.toml and pending.
 - tests/faults/: the planted faults, patches that signoff applies to a copy.
-- tests/: tests of the measurements, of doc/results.py and of the netlists' house rules (5 V
+- tests/: tests of the measurements, of the model, of the noise bench's readings, of doc/results.py, doc/datasheet.py and doc/sweeps.py, and of the netlists' house rules (5 V
   devices, junction areas, the kit's resistors and capacitors, a reason above each device), with
   their inputs in tests/cases/ (pytest).
 - doc/: the one documentation folder. It holds error-budget.md, design_review.rst (every review
@@ -199,5 +228,3 @@ depend on it, because every seed is fixed.
   datasheet.md with its curves (PNG) and datasheet.py (writes its curves and tables from a
   sign-off run, `make datasheet`), and the layout pictures.
 
-Not built yet, and listed in signoff/pending: the Python model and its noise bench, the
-datasheet, and the planted fault that comes with the model.
