@@ -511,10 +511,11 @@ def noise_plot(run, values, corners, out):
     ax.set_ylabel("output noise (nV/rtHz)", fontsize=9)
     ax.legend(fontsize=7)
     save(fig, [ax], out / "noise.png")
+    shown = f"{error:.2f}" if error >= 0.01 else f"{error:.2g}"
     return [("noise.png", "Output noise",
              f"Output noise density of the transistors and of the model at 0.1 and 20 mA at "
              f"{worst.describe()}, where the model is farthest from the transistors at 10 kHz "
-             f"({error:.2f} dB) (noise bench)")]
+             f"({shown} dB) (noise bench)")]
 
 
 PLOTS = [dc_plots, loop_plot, psrr_plot, step_plots, startup_plot, mismatch_plot, noise_plot]

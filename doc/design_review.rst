@@ -171,8 +171,8 @@ drawn, are in the README's results table, which names its own run.
 
 Block benches marked "at bf22117" were run as ``ngspice -b benches/blocks/NAME.sp`` in a folder
 whose kit.spice holds the corner's ``.lib`` section, ``.temp`` and ``.param vdd``, as
-``make blocks`` writes it for tt. Nothing here is extracted, and the noise bench and the model
-are not built.
+``make blocks`` writes it for tt. Nothing here is extracted, and no figure here comes from the
+noise bench or the model, which were built after these runs.
 
 R1
    Known answers of the settling measurement: an overshoot through the band settles at 26.4 us

@@ -99,8 +99,8 @@ L = 6 um (240 um2 a side) was chosen for it. The 10 kOhm reference source (12.9 
 27 C) and the divider's 100 kOhm Thevenin resistance (40.7 nV/rtHz) reach VOUT times 1.5 with the
 amplifier's own noise.
 
-The noise bench's block runs (signoff sim signoff/erdlo.toml noise at 882d67e, every corner,
--40 and 120 C, 0 and 50 pF) read the amplifier's input-referred noise at 42 to 63 nV/rtHz at
+The noise bench's block runs (make test in .ci/run at 5749dc0, every corner, -40 and 120 C,
+0 and 50 pF) read the amplifier's input-referred noise at 42 to 63 nV/rtHz at
 10 kHz, inside its budget. VOUT's noise density at 10 kHz is 82 to 124 nV/rtHz on the whole
 regulator, and the model is within 0.005 dB of it. From 10 Hz to 100 kHz the model integrates to
 25 to 40 uVrms against the 150 uVrms stretch row (25 to 40 uVrms on the transistors). The model's
