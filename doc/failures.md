@@ -598,12 +598,15 @@ enea and the amplifier's inner nets). Not mended: the startup row is met, and no
 peak. It stays in signoff/pending (start-peak), since the fix belongs in erdlo_bias's enable.
 
 ## Noise bench: the loop gain read 27 dB
-Seen: the first cut of benches/noise/regulator.sp read a loop gain of 27 dB at 10 Hz with a phase
-of 180 deg at tt, 27 C, 20 mA, against the stability bench's loop of over 100 dB at the same point.
+Seen: the first cut of benches/noise/regulator.sp, run in a scratch folder at tt, 27 C before
+882d67e, read a loop gain of 27 dB at 10 Hz with a phase of 180 deg at 20 mA, where the loop is
+over 100 dB.
 Why: VREF's source carried `ac 1` as the input of the .noise analysis, and it stayed on through the
 two injections at VG, so the AC runs that were meant to carry one excitation carried two. Fix:
 VREF's source has `ac 0` in the netlist, is set to 1 for the .noise analysis alone and set back to
-0 after it. The loop then reads 105 to 108 dB at 10 Hz with its dominant pole near 3 Hz.
+0 after it. The same scratch run then read 105 to 108 dB at 10 Hz with the dominant pole near
+3 Hz, and over the sign-off run at 5749dc0 the fitted DC loop gain is 70.4 to 109.3 dB (noise
+loop_db).
 
 ## Noise bench: alter with a variable in its name
 Seen: the amplifier deck's five AC runs, one for each excitation (VREF and the four bias lines),
