@@ -1,6 +1,6 @@
-erdlo loadstep: full start from EN, then 0.1 -> 20 -> 0.1 mA with 100 ns edges, 20 us plateaus
+erdlo loadstep: full start from EN, then {ilow} -> 20 -> {ilow} with 100 ns edges, 20 us plateaus
 .include cells/erdlo.spice
-.param cload=0
+.param cload=0 ilow=0.1m
 VBAT vbat 0 {vdd}
 VEN en_src 0 pwl(0 0 1u 0 2u {vdd})
 REN en_src en 1k
@@ -8,8 +8,8 @@ VREF ref_src 0 1.2
 RREF ref_src vref 10k
 Vgnd vss 0 0
 Vil vout vl 0
-* 0.1 mA from 100 us, after the start
-Iload vl 0 pwl(0 0 100u 0 101u 0.1m 130u 0.1m 130.1u 20m 150u 20m 150.1u 0.1m)
+* light load from 100 us, after the start
+Iload vl 0 pwl(0 0 100u 0 101u {ilow} 130u {ilow} 130.1u 20m 150u 20m 150.1u {ilow})
 CL vout 0 {cload}
 * the loop's gate net is joined through a meter, so ipd is the amplifier's net pull-down current on VG
 Vpd vgb vga 0

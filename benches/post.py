@@ -96,6 +96,14 @@ def powerup(folder):
             out.append(f"t_start_us = {ts * 1e6:.6g}")
     for edge in on:
         out.append(f"ignd_ua = {meas.mean(t, ignd, edge - IDLE_AVG, edge - 1e-7) * 1e6:.6g}")
+    # the 0 <-> 20 mA steps: the lowest VOUT on each step on, below its value before the edge, and
+    # the highest after the step off, above its value before that edge
+    for edge, end in ((on[0], off[0]), (on[1], t[-1])):
+        v_pre = meas.mean(t, vout, edge - PLATEAU_AVG, edge)
+        out.append(f"load_dip_mv = {(v_pre - min(meas.window_values(t, vout, edge, end))) * 1e3:.6g}")
+    v_pre = meas.mean(t, vout, off[0] - PLATEAU_AVG, off[0])
+    peak = max(meas.window_values(t, vout, off[0], en_dn[-1]))
+    out.append(f"load_peak_mv = {(peak - v_pre) * 1e3:.6g}")
     return out, missing
 
 
@@ -134,6 +142,8 @@ def loadstep(folder):
     out.append(f"undershoot_mv = {under * 1e3:.6g}")
     out.append(f"upstep_peak_mv = {up_peak * 1e3:.6g}")
     out.append(f"overshoot_mv = {over * 1e3:.6g}")
+    # the highest VOUT over both steps, against what a 1.8 V load tolerates
+    out.append(f"vout_peak_v = {max(meas.window_values(t, vout, t_up, t_end)):.6g}")
     for t_at in (t_up, t_dn, t_end):
         out.append(f"ignd_ua = {meas.mean(t, ignd, t_at - PLATEAU_AVG, t_at) * 1e6:.6g}")
     # design review R5: the amplifier's VG pull-down current, its peak over the up step's plateau
@@ -148,28 +158,33 @@ LINE_EDGE = 5e-6      # s, the longest gap between two plateaus that counts as a
 LINE_STEP = 0.4       # V, the smallest change of VBAT that counts as a step
 
 
-def supply_steps(t, vbat):
-    """Steps of a piecewise-flat supply: pairs of consecutive plateaus (spans
-    of at least LINE_FLAT where VBAT stays within 1 uV of its value at the
-    span's start) that differ by at least LINE_STEP and lie at most LINE_EDGE
-    apart. Returns (step start, plateau end, VBAT before, VBAT after) for each:
-    the step starts at the last sample of the plateau before it, and its
-    plateau ends at the last sample of the plateau after it. A slow ramp
-    between plateaus is no step."""
+def supply_flats(t, vbat, span=LINE_FLAT):
+    """Plateaus of a piecewise-flat supply: (first sample, last sample, VBAT) of each span of at
+    least SPAN where VBAT stays within 1 uV of its value at the span's start."""
     if len(t) != len(vbat) or len(t) < 2:
-        raise MeasureError("the linestep record's columns differ in length or are too short")
+        raise MeasureError("the supply record's columns differ in length or are too short")
     flats = []
     k0 = 0
     for k in range(1, len(t) + 1):
         if k < len(t) and abs(vbat[k] - vbat[k0]) <= 1e-6:
             continue
-        if t[k - 1] - t[k0] >= LINE_FLAT:
+        if t[k - 1] - t[k0] >= span:
             flats.append((t[k0], t[k - 1], vbat[k0]))
         k0 = k
+    return flats
+
+
+def supply_steps(t, vbat, span=LINE_FLAT):
+    """Steps of a piecewise-flat supply: pairs of consecutive plateaus (supply_flats) that differ
+    by at least LINE_STEP and lie at most LINE_EDGE apart. Returns (step start, plateau end, VBAT
+    before, VBAT after, plateau start) for each: the step starts at the last sample of the
+    plateau before it, and its plateau runs from its first to its last sample. A slow ramp
+    between plateaus is no step."""
+    flats = supply_flats(t, vbat, span)
     steps = []
     for (_, a_end, a_v), (b_start, b_end, b_v) in zip(flats, flats[1:]):
         if abs(b_v - a_v) >= LINE_STEP and b_start - a_end <= LINE_EDGE:
-            steps.append((a_end, b_end, a_v, b_v))
+            steps.append((a_end, b_end, a_v, b_v, b_start))
     return steps
 
 
@@ -184,10 +199,10 @@ def linestep(folder):
     ups = [s for s in steps if s[3] > s[2]]
     if len(steps) != 4 or len(ups) != 2:
         raise MeasureError(f"expected two up and two down steps of VBAT, got "
-                           f"{[(round(a, 3), round(b, 3)) for _, _, a, b in steps]}")
+                           f"{[(round(a, 3), round(b, 3)) for _, _, a, b, _ in steps]}")
     out, missing = [], []
     rec = []
-    for t_step, t_end, v_from, v_to in steps:
+    for t_step, t_end, v_from, v_to, _ in steps:
         v_pre = meas.mean(t, vout, t_step - PLATEAU_AVG, t_step)
         v_new = meas.mean(t, vout, t_end - PLATEAU_AVG, t_end)
         peak = max(abs(x - v_pre) for x in meas.window_values(t, vout, t_step, t_end))
@@ -199,6 +214,45 @@ def linestep(folder):
             missing.append(f"line_rec_us: no entry within 18 mV that holds after the {name} step")
         else:
             out.append(f"line_rec_us = {tr * 1e6:.6g}")
+    return out, missing
+
+
+VBAT_MIN = 2.1        # V, the lowest specified input: a plateau below it is a dip into dropout
+DIP_FLAT = 2e-6       # s, the shortest plateau of the supply-step bench (its dip holds 5 us)
+DIP_SETTLED = 10e-6   # s, after VBAT is back from a dip, VOUT must be within 18 mV of its settled value
+
+
+def supplystep(folder):
+    """Supply-step bench: VBAT 3.6 -> 2.1 -> 3.6 V in 1 us, then a dip to 1.5 V and back. For each
+    in-range step: step_vout_max_v and step_vout_min_v, VOUT's highest and lowest from the step's
+    start to its plateau's end. For the dip: dip_peak_v, VOUT's highest from the start of the
+    return to the plateau's end; dip_rec_us, from VBAT back on its plateau to the last entry within
+    18 mV of the settled value (the plateau's last 1 us) that holds to the end; dip_err_mv, VOUT's
+    largest distance from that value from DIP_SETTLED after VBAT is back to the end."""
+    t, vbat, vout = _columns(folder, "supplystep.dat", "time", "v(vbat)", "v(vout)")
+    steps = supply_steps(t, vbat, DIP_FLAT)
+    in_range = [s for s in steps if min(s[2], s[3]) >= VBAT_MIN - 1e-3]
+    returns = [s for s in steps if s[2] < VBAT_MIN - 1e-3 and s[3] > s[2]]
+    if len(in_range) != 2 or len(returns) != 1 or len(steps) != 4:
+        raise MeasureError(f"expected two in-range steps and a dip of VBAT, got "
+                           f"{[(round(a, 3), round(b, 3)) for _, _, a, b, _ in steps]}")
+    out, missing = [], []
+    for t_step, t_end, _, _, _ in in_range:
+        window = meas.window_values(t, vout, t_step, t_end)
+        out.append(f"step_vout_max_v = {max(window):.6g}")
+        out.append(f"step_vout_min_v = {min(window):.6g}")
+    t_ret, t_end, _, _, t_back = returns[0]
+    if t_end - t_back < DIP_SETTLED + PLATEAU_AVG:
+        raise MeasureError("the plateau after the dip is shorter than its settling window")
+    v_set = meas.mean(t, vout, t_end - PLATEAU_AVG, t_end)
+    out.append(f"dip_peak_v = {max(meas.window_values(t, vout, t_ret, t_end)):.6g}")
+    late = meas.window_values(t, vout, t_back + DIP_SETTLED, t_end)
+    out.append(f"dip_err_mv = {max(abs(x - v_set) for x in late) * 1e3:.6g}")
+    tr = meas.settle_time(t, vout, t_back, t_end, v_set - TOL_REC, v_set + TOL_REC)
+    if tr is None:
+        missing.append("dip_rec_us: no entry within 18 mV that holds after VBAT is back")
+    else:
+        out.append(f"dip_rec_us = {tr * 1e6:.6g}")
     return out, missing
 
 
@@ -301,7 +355,8 @@ def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
     return out, []
 
 
-BENCHES = {"powerup": powerup, "loadstep": loadstep, "linestep": linestep, "dc": dc,
+BENCHES = {"powerup": powerup, "loadstep": loadstep, "linestep": linestep,
+    "supplystep": supplystep, "dc": dc,
            "stability": stability}
 
 
