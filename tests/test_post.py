@@ -31,7 +31,7 @@ def test_cases_are_what_the_generator_writes(tmp_path):
     shutil.copytree(CASES, copy)
     subprocess.run([sys.executable, str(copy / "make_cases.py")], check=True, timeout=60)
     for folder in ("powerup_ok", "loadstep_ok", "loadstep_rise", "loadstep_rise_late", "linestep_ok",
-                   "linestep_ringing", "dc_fall", "dc_rise", "stability_ok"):
+                   "linestep_ringing", "supplystep_ok", "dc_fall", "dc_rise", "stability_ok"):
         for name in os.listdir(os.path.join(CASES, folder)):
             with open(os.path.join(CASES, folder, name)) as a, open(copy / folder / name) as b:
                 assert a.read() == b.read(), f"{folder}/{name} differs from make_cases.py's output"
@@ -48,6 +48,10 @@ def test_powerup_figures():
     assert f["ignd_ua"] == [pytest.approx(25, abs=0.01), pytest.approx(40, abs=0.01)]
     # ramp: 1.85 V at 17 us; restart: 1.80 V, its plateau (the 1.79 V under load is after the edge)
     assert f["vout_peak_v"] == [pytest.approx(1.85, abs=1e-9), pytest.approx(1.80, abs=1e-9)]
+    # the 0 -> 20 mA steps: 1.80 -> 1.79 V on the first, a 1.775 V dip on the second; the step
+    # off returns from 1.79 to 1.80 V
+    assert f["load_dip_mv"] == [pytest.approx(10, abs=0.01), pytest.approx(25, abs=0.01)]
+    assert f["load_peak_mv"] == [pytest.approx(10, abs=0.01)]
 
 
 def _powerup_with(tmp_path, bumps):
@@ -124,6 +128,8 @@ def test_loadstep_figures():
     # VOUT never rises above its 1.80 V before the up step: the highest is the 1.79 V plateau,
     # and the down step's 2.09 V lies after the up step's plateau
     assert f["upstep_peak_mv"] == [pytest.approx(-10, abs=0.01)]
+    # the highest VOUT over both steps: the release's 2.09 V
+    assert f["vout_peak_v"] == [pytest.approx(2.09, abs=1e-9)]
 
 
 @pytest.mark.parametrize("folder", ["loadstep_rise", "loadstep_rise_late"])
@@ -251,7 +257,43 @@ def test_known_loop_in_ngspice(tmp_path):
     assert 89 < f["pm_deg"][0] < 91
 
 
-@pytest.mark.parametrize("bench", ["powerup", "loadstep", "linestep", "dc", "stability"])
+def test_supplystep_figures():
+    rc, f, _ = run_post("supplystep", os.path.join(CASES, "supplystep_ok"))
+    assert rc == 0
+    # 3.6 -> 2.1 V: a dip to 1.70 V, then 1.83 V; 2.1 -> 3.6 V: 1.95 V, then 1.75 V; the dip's
+    # 1.40 V lies in neither window
+    assert f["step_vout_max_v"] == [pytest.approx(1.83, abs=1e-9), pytest.approx(1.95, abs=1e-9)]
+    assert f["step_vout_min_v"] == [pytest.approx(1.70, abs=1e-9), pytest.approx(1.75, abs=1e-9)]
+    assert f["dip_peak_v"] == [pytest.approx(2.05, abs=1e-9)]
+    # the 12 mV bump at 210 us, not the 15 mV one before 207 us (VBAT back at 197 us)
+    assert f["dip_err_mv"] == [pytest.approx(12, abs=0.01)]
+    assert f["dip_rec_us"] == [pytest.approx(2.91, abs=0.01)]
+
+
+def _supplystep_cut(tmp_path, t_last):
+    lines = open(os.path.join(CASES, "supplystep_ok", "supplystep.dat")).read().splitlines()
+    keep = [lines[0]] + [ln for ln in lines[1:] if float(ln.split()[0]) <= t_last]
+    (tmp_path / "supplystep.dat").write_text("\n".join(keep) + "\n")
+    return run_post("supplystep", str(tmp_path))
+
+
+def test_supplystep_without_the_dip_fails(tmp_path):
+    rc, f, text = _supplystep_cut(tmp_path, 185e-6)
+    assert rc == 1 and f == {}
+    assert "expected two in-range steps" in text
+
+
+def test_supplystep_short_return_fails(tmp_path):
+    # VBAT back at 197 us, the record ends at 205 us: no 10 us settling window
+    rc, f, _ = _supplystep_cut(tmp_path, 205e-6)
+    assert rc == 1 and f == {}
+
+
+def test_supplystep_garbled_record_fails(tmp_path):
+    assert _cut_row_and_run(tmp_path, "supplystep", "supplystep_ok", 500, 2) == (1, {})
+
+
+@pytest.mark.parametrize("bench", ["powerup", "loadstep", "linestep", "supplystep", "dc", "stability"])
 def test_missing_files_fail(bench, tmp_path):
     rc, f, _ = run_post(bench, str(tmp_path))
     assert rc == 1
