@@ -25,6 +25,10 @@ Cw_fbb  fb_b VSS 10f
 * drawn: its wiring comes with its extracted netlist
 xea VBAT VSS vrs fb VGA VOUT vbn vbp vcp vcn enea erdlo_ea
 
+* GATE DRIVE
+* the transient pull-up of VG; on the amplifier's side of the gate strap
+xdrive VBAT VSS VOUT VGA vbn vbp enb erdlo_drive
+
 * PASS DEVICE
 xpass vbat_p vg_p vout_p erdlo_pass
 * gate, source and drain straps
