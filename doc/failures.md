@@ -613,3 +613,37 @@ Seen: the amplifier deck's five AC runs, one for each excitation (VREF and the f
 wrote transfers of exactly zero, and the model stopped on a zero DC gain. Why: `alter @$src[acmag]`
 inside a `foreach` does not substitute the loop variable, and ngspice gives no error. Fix: the five
 runs are written out, each with its own `alter` lines.
+
+## The pull-up of VG fires 40 ns late on a load release
+The first cut of erdlo_drive (sensor 0.4 of the replica, limit 8 vbn units, mirror x20 of
+PMOS 4/1 : 80/1) took the release's peak at ss, 120 C, 3.6 V, 0 pF from 2.291 V to 2.158 V
+(`signoff sim build/dev/erdlo.toml loadstep --corner ss --at temp=120 --at vdd=3.6 --at cload=0`
+on the cells of c3361aa with the first cut's sizes, VG and the drive's nodes saved in a copy of the
+composed deck). VOUT
+rises 0.23 V within 25 ns of the edge's start: with no output capacitor only the pass device's
+Miller share and the sink hold it. The mirror's node du rests at VBAT, behind the 1 uA dead zone,
+and must fall about 0.8 V to turn MUo on; at the sensor's few microamperes into about 0.3 pF that
+takes 40 ns, and VOUT has peaked by then. Three more cuts, each in the same copy of the deck:
+
+| Cut | Sensor | Limit | Mirror | Peak |
+|---|---|---|---|---|
+| 1 | 40/1 | 32/1 (8 units) | 4/1 : 80/1 (x20) | 2.158 V |
+| 2 | 80/1 | 32/0.5 (16 units) | 8/0.5 : 80/0.5 (x10) | 2.083 V |
+| 3 | 100/1 | 16/0.5 (8 units) | 4/0.5 : 80/0.5 (x20) | 2.169 V, VOUT rings on the edge |
+| 4 | 80/1 | 16/0.5 | 2/0.5 : 40/0.5 (x20) | 2.097 V |
+| 2 with 2 pF from VOUT to VG | | | | 2.094 V |
+
+The pull-up's current peaks near 30 uA in every cut, far under its bound: it is the delay that
+sets the peak, not the bound. Cut 2 stands. A faster path needs du biased just under the mirror's
+threshold at rest with no current onto VG, which a dead zone of this kind cannot give; the row
+release_peak stays pending with its figure.
+
+## A VBAT step up leaves the amplifier's cascode node high, and VOUT dips after the peak
+With the pull-up, the 2.1 -> 3.6 V step in 1 us at 20 mA, ss, -40 C, 0 pF peaks at 2.179 V
+instead of 2.600 V, but VOUT then falls to 1.422 V with VG held at 2.18 V for about 1.5 us
+(`signoff sim build/dev/erdlo.toml supplystep --corner ss --at temp=-40 --at iload=20e-3
+--at cload=0` at c3361aa, VG and du saved in a copy). During the step the pull-up is on
+(du 0.9 to 1.1 V under VBAT) and VG follows VBAT at 1.5 V/us, but 60 mV behind what 20 mA at
+1.8 V needs. After the step VG does not fall: Cline (1.4 pF from VBAT into n4) has lifted the
+NMOS cascode's source, and the mirror's 2 uA must discharge n4's 4 pF before the output can pull
+VG down. The row supply_step_low stays pending with its figure.
