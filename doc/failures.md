@@ -644,6 +644,8 @@ instead of 2.600 V, but VOUT then falls to 1.422 V with VG held at 2.18 V for ab
 (`signoff sim build/dev/erdlo.toml supplystep --corner ss --at temp=-40 --at iload=20e-3
 --at cload=0` at c3361aa, VG and du saved in a copy). During the step the pull-up is on
 (du 0.9 to 1.1 V under VBAT) and VG follows VBAT at 1.5 V/us, but 60 mV behind what 20 mA at
-1.8 V needs. After the step VG does not fall: Cline (1.4 pF from VBAT into n4) has lifted the
-NMOS cascode's source, and the mirror's 2 uA must discharge n4's 4 pF before the output can pull
-VG down. The row supply_step_low stays pending with its figure.
+1.8 V needs. After the step VG does not fall for 1.5 us: FB lags VOUT through the divider's Cb
+doublet (1.349 V at 151.2 us, with VOUT at 2.109 V, and still 1.212 V when VOUT is down to
+1.603 V), so the amplifier goes on holding VG up; and Cline (1.4 pF from VBAT into n4) with Cc's
+n4 share has lifted the NMOS cascode's source from 0.14 to 0.83 V, which the mirror's 2 uA must
+discharge before the output can pull VG down. The row supply_step_low stays pending with its figure.
