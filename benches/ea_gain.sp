@@ -5,6 +5,7 @@ erdlo ea_gain: error amplifier DC gain at its regulator operating point, at 0, 0
 * power-up's, or whose pass side does not follow the injection (|v(vgb)| above 0.01), prints nan.
 .include cells/erdlo_bias.spice
 .include cells/erdlo_ea.spice
+.include cells/erdlo_drive.spice
 .include cells/erdlo_pass.spice
 .include cells/erdlo_div.spice
 .include cells/erdlo_sink.spice

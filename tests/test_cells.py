@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
-LEAVES = ["erdlo_bias", "erdlo_ea", "erdlo_pass", "erdlo_div", "erdlo_sink"]
+LEAVES = ["erdlo_bias", "erdlo_ea", "erdlo_drive", "erdlo_pass", "erdlo_div", "erdlo_sink"]
 
 
 def device_lines(text):

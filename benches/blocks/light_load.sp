@@ -6,6 +6,7 @@ erdlo light-load stability: loop broken at VG, loads from 0 to 20 mA
 .include kit.spice
 .include ../../../cells/erdlo_bias.spice
 .include ../../../cells/erdlo_ea.spice
+.include ../../../cells/erdlo_drive.spice
 .include ../../../cells/erdlo_pass.spice
 .include ../../../cells/erdlo_div.spice
 .include ../../../cells/erdlo_sink.spice
