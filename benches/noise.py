@@ -5,7 +5,9 @@ regulator's .noise at 0.1 and 20 mA.
 
 Prints model_err_db (the largest |model / transistors| at 10 kHz over both loads, in dB) and
 vn_uvrms (the model's noise from 10 Hz to 100 kHz, the larger of the two loads), the model's
-output error figures, and writes noise_density.csv. Exits 1 when a run or a reading fails.
+output error figures, the loop composed from the blocks against the whole regulator's loop gain
+(loop_err_db, up to the unity-gain frequency), and writes noise_density.csv. Exits 1 when a run
+or a reading fails.
 """
 
 import math
@@ -22,12 +24,16 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import erdlo_model as model  # noqa: E402
+import meas  # noqa: E402
 import post  # noqa: E402
 
 LOADS = {"0.1m": 1e-4, "20m": 2e-2}
 F_CHECK = 1e4
 BAND = (10.0, 1e5)
 DECKS = os.path.join(ROOT, "benches", "noise")
+VREF_V = 1.2  # the benches' reference source
+VOUT_NOMINAL = 1.8  # where the divider's ratio is read
+BIAS_NETS = ("vrs", "vbn", "vbp", "vcp", "vcn", "enea", "vqfg", "enb", "qrst", "ena")
 
 
 class BenchError(Exception):
@@ -185,15 +191,13 @@ def resistor_count(netlist):
 
 # BLOCK FIGURES AT ONE LOAD
 
-def point(op, folder, prefix, extra_save=()):
-    """The regulator's operating point as parameters, and as nodesets of one block's nets."""
-    lines = [".param " + " ".join([
-        f"vbat_op={value(op, 'vbat'):.9g}", f"vout_op={value(op, 'vout'):.9g}",
-        f"vg_op={value(op, 'vga'):.9g}", f"vrs_op={value(op, 'xdut.vrs'):.9g}",
-        f"fb_op={value(op, 'xdut.fb'):.9g}", f"fbb_op={value(op, 'xdut.fb_b'):.9g}"]),
-        ".param " + " ".join(f"{n}_op={value(op, 'xdut.' + n):.9g}" for n in
-                             ("vbn", "vbp", "vcp", "vcn", "enea", "vqfg", "enb", "qrst", "ena"))]
-    if prefix:
+def point(folder, params, op, prefixes=(), extra_save=()):
+    """The blocks' operating point as parameters, and the regulator's as nodesets of the named
+    blocks' inner nets, which only start Newton's search."""
+    names = sorted(params)
+    lines = [".param " + " ".join(f"{n}={params[n]:.9g}" for n in names[k:k + 6])
+             for k in range(0, len(names), 6)]
+    for prefix in prefixes:
         sets = [f"v({prefix}.{k[len('xdut.' + prefix) + 1:]})={v:.9g}" for k, v in op.items()
                 if k.startswith(f"xdut.{prefix}.") and "#" not in k]
         for k in range(0, len(sets), 6):
@@ -204,22 +208,122 @@ def point(op, folder, prefix, extra_save=()):
         fh.write("\n".join(lines) + "\n")
 
 
-def block_runs(top, load, op, devices):
+def gate_for_current(vg, current, need):
+    """The gate voltage at which the pass device carries need, from a sweep of its gate (rising
+    vg, falling current)."""
+    try:
+        found = meas.crossings(list(vg), list(current), need, "down")
+    except meas.MeasureError as err:
+        raise BenchError(f"pass device's sweep: {err}") from err
+    if len(found) != 1:
+        raise BenchError(f"pass device's sweep: {len(found)} gate voltages carry {need:.4g} A")
+    return found[0]
+
+
+def block_runs(top, load, amps, vdd, op, devices):
+    """Each block alone at the blocks' own operating point: the bias with FB at VREF, VOUT at
+    vrs / beta, the pass gate at the voltage that carries the load, the divider and the sink, and
+    the amplifier's FB where its output rests there."""
     base = os.path.join(top, f"load_{load}")
     folders = {}
-    gm_names = {d[0]: f"@m.xea.{d[0]}.m{d[1].lower()}[gm]" for g in devices.values() for d in g}
-    for deck, prefix, extra in (("ea.sp", "xea", list(gm_names.values())), ("bias.sp", "xbias", ()),
-                                ("div.sp", None, ()), ("out.sp", "xsink", ())):
+
+    def block(deck, params, prefixes=(), extra_save=()):
         folder = os.path.join(base, deck[:-3])
         os.makedirs(folder, exist_ok=True)
         shutil.copy(os.path.join(top, "kit.inc"), folder)
-        point(op, folder, prefix, extra)
-        if deck == "ea.sp":
-            with open(os.path.join(folder, "point.inc"), "a") as fh:
-                fh.write(f".nodeset v(out)={value(op, 'vga'):.9g} v(fb)={value(op, 'xdut.fb'):.9g}\n")
+        point(folder, params, op, prefixes, extra_save)
         run(folder, deck)
         folders[deck[:-3]] = folder
-    return folders, gm_names
+        return folder
+
+    # bias
+    params = {"vbat_op": vdd, "fbb_op": VREF_V}
+    bias_op = read_values(os.path.join(block("bias.sp", params, ["xbias"]), "bias_op.txt"))
+    params.update({f"{n}_op": value(bias_op, n) for n in BIAS_NETS})
+
+    # divider, and the VOUT that it and the reference set
+    div_op = read_values(os.path.join(block("div.sp", dict(params, vout_op=VOUT_NOMINAL)),
+                                      "div_op.txt"))
+    vout = value(div_op, "vo")
+    params["vout_op"] = params["vrs_op"] * vout / value(div_op, "fb")
+    i_div = -value(div_op, "vo#branch") * params["vout_op"] / vout
+
+    # pass device's need
+    folder = block("pass.sp", params, ["xsink"])
+    i_sink = value(read_values(os.path.join(folder, "pass_op.txt")), "vms#branch")
+    sweep = read_columns(os.path.join(folder, "pass_sweep.dat"))
+    params["vg_op"] = gate_for_current(column(sweep, "v-sweep"), column(sweep, "ipass"),
+                                       amps + i_div + i_sink)
+    block("out.sp", params, ["xsink"])
+
+    # amplifier with its bias, then alone for its noise
+    params["fb_op"] = params["vrs_op"]
+    loop_op = read_values(os.path.join(block("ea_loop.sp", params, ["xbias", "xea"]),
+                                       "ea_loop_op.txt"))
+    params["fb_op"] = value(loop_op, "fb")
+    gm_names = {d[0]: f"@m.xea.{d[0]}.m{d[1].lower()}[gm]" for g in devices.values() for d in g}
+    block("ea.sp", params, ["xea"], list(gm_names.values()))
+    return folders, gm_names, params
+
+
+def column(cols, name):
+    try:
+        return cols[name]
+    except KeyError:
+        raise BenchError(f"no column {name}; have {sorted(cols)}") from None
+
+
+def complex_column(path, stem):
+    cols = read_columns(path)
+    return cols["frequency"], column(cols, stem + "r") + 1j * column(cols, stem + "i")
+
+
+def on_grid(f, values, grid):
+    """values (one a frequency of f) at the frequencies of grid, each of which must be in f."""
+    k = np.searchsorted(f, grid * (1 - 1e-9))
+    if np.any(k >= f.size) or not np.allclose(f[np.minimum(k, f.size - 1)], grid, rtol=1e-6):
+        raise BenchError("the block runs' frequencies are not one grid")
+    return values[k]
+
+
+def amplifier_figures(folder):
+    """The amplifier's figures for the composed loop from its three AC runs, each driving one of
+    FB, VOUT and OUT and reading the currents into all three."""
+    into, grids = {}, []
+    for port in ("fb", "vout", "out"):
+        path = os.path.join(folder, f"ea_y_{port}.dat")
+        into[port] = {}
+        for pin, stem in (("fb", "if"), ("vout", "iv"), ("out", "ig")):
+            f, into[port][pin] = complex_column(path, stem)
+            grids.append(f)
+    if any(g.shape != grids[0].shape or not np.allclose(g, grids[0]) for g in grids):
+        raise BenchError("the amplifier's AC runs have different frequencies")
+    return grids[0], {"gm": -into["fb"]["out"], "gc": -into["vout"]["out"],
+                      "y_out": into["out"]["out"], "y_fb": into["fb"]["fb"],
+                      "y_vout": into["vout"]["vout"], "y_fb_vout": into["vout"]["fb"],
+                      "y_vout_fb": into["fb"]["vout"]}
+
+
+def loop_figures(folders, cload):
+    """The composed loop, its feedback factor and the admittance at VOUT, on the AC runs' grid."""
+    f, amplifier = amplifier_figures(folders["ea_loop"])
+    spot = read_values(os.path.join(folders["out"], "pass_pi.txt"))
+    pi = {n: value(spot, "pass_" + n) for n in ("gm", "gds", "cgg", "cgd", "cdd")}
+    pi["cgs"] = pi["cgg"] - pi["cgd"]
+    pi["cdb"] = pi["cdd"] - pi["cgd"]
+    pass_y = model.pass_device(f, pi["gm"], pi["gds"], pi["cgs"], pi["cgd"], pi["cdb"])
+    fd, beta = complex_column(os.path.join(folders["div"], "div_ac.dat"), "b")
+    _, y_in = complex_column(os.path.join(folders["div"], "div_ac.dat"), "y")
+    _, z_fb = complex_column(os.path.join(folders["div"], "div_fb.dat"), "z")
+    _, h_rev = complex_column(os.path.join(folders["div"], "div_fb.dat"), "h")
+    fs, sink = complex_column(os.path.join(folders["out"], "out_ac.dat"), "ys")
+    for other in (fd, fs):
+        if other.shape != f.shape or not np.allclose(other, f):
+            raise BenchError("the amplifier's, the divider's and the sink's AC runs differ in frequency")
+    divider = {"beta": beta, "y_in": y_in, "z_fb": z_fb, "h_rev": h_rev}
+    # the benches' loads are current sinks, so the load conductance is nil
+    composed = model.compose_loop(f, amplifier, pass_y, divider, sink, (0.0, cload))
+    return f, composed, amplifier, pi
 
 
 def spectrum(path, column="onoise_spectrum"):
@@ -227,7 +331,7 @@ def spectrum(path, column="onoise_spectrum"):
     return cols["frequency"], cols[column] ** 2
 
 
-def figures(folders, gm_names, devices, units, op, cload, temp_c):
+def figures(folders, gm_names, devices, units, params, cload):
     """The model's inputs at one load, from the block runs."""
     f, ea_psd = spectrum(os.path.join(folders["ea"], "ea_noise.dat"), "inoise_spectrum")
     ea_op = read_values(os.path.join(folders["ea"], "ea_op.txt"))
@@ -249,21 +353,18 @@ def figures(folders, gm_names, devices, units, op, cload, temp_c):
         _, psd = spectrum(os.path.join(folders["bias"], f"bias_{line}.dat"))
         block["bias"].append((model.fit_source(f, psd), (h["re"] + 1j * h["im"]) / h_in))
 
-    # divider ratio and admittance at VOUT
-    div_ac = read_columns(os.path.join(folders["div"], "div_ac.dat"))
-    block["beta"] = div_ac["re"] + 1j * div_ac["im"]
-    out_ac = read_columns(os.path.join(folders["out"], "out_ac.dat"))
-    block["admittance"] = (out_ac["ypr"] + 1j * out_ac["ypi"] + out_ac["ysr"] + 1j * out_ac["ysi"]
-                           + div_ac["ir"] + 1j * div_ac["ii"] + 2j * math.pi * f * cload)
+    # loop, feedback factor and admittance at VOUT
+    fl, composed, amplifier, pi = loop_figures(folders, cload)
+    for key in ("loop", "beta", "admittance"):
+        block[key] = on_grid(fl, composed[key], f)
     block["current"] = [model.fit_source(*spectrum(os.path.join(folders["out"], n)))
                         for n in ("pass_noise.dat", "sink_noise.dat")]
 
     # output error: reference, offset, ratio and mismatch
     div_op = read_values(os.path.join(folders["div"], "div_op.txt"))
-    bias_op = read_values(os.path.join(folders["bias"], "bias_op.txt"))
     beta_dc = value(div_op, "fb") / value(div_op, "vo")
     gain_dc = abs(h_in[0])
-    offset = (value(ea_op, "fb") + (value(op, "vga") - value(ea_op, "out")) / gain_dc
+    offset = (value(ea_op, "fb") + (params["vg_op"] - value(ea_op, "out")) / gain_dc
               - value(ea_op, "vin"))
     gm = {name: abs(value(ea_op, key)) for name, key in gm_names.items()}
     side_gm = {}
@@ -276,14 +377,35 @@ def figures(folders, gm_names, devices, units, op, cload, temp_c):
         terms += [(gm[d[0]] / gm_in, model.vth_sigma(model.AVT_PFET if d[5] == "pfet" else
                                                      model.AVT_NFET, d[3], d[4]))
                   for d in devices[group]]
-    v_ref = value(bias_op, "vrs")
-    mean = model.vout_mean(v_ref, offset, beta_dc)
+    mean = model.vout_mean(params["vrs_op"], offset, beta_dc)
     sigma = model.vout_sigma(model.offset_sigma(terms), beta_dc, mean,
                              model.unit_sigma(units[0]), model.unit_sigma(units[1]))
     error = {"mean": mean, "sigma": sigma, "offset": offset, "beta": beta_dc,
              "gain_db": 20 * math.log10(gain_dc), "gm_in": gm_in,
              "offset_sigma": model.offset_sigma(terms)}
-    return f, block, error
+    loop = {"f": fl, "composed": composed["loop"], "ea_gm": abs(amplifier["gm"][0]),
+            "pass_gm": pi["gm"], "pass_cgs": pi["cgs"], "pass_cgd": pi["cgd"]}
+    return f, block, error, loop
+
+
+def loop_agreement(f, composed, whole):
+    """The largest difference of the composed loop from the whole loop, in dB of magnitude and
+    in degrees of phase, up to the later of their unity-gain frequencies, and both unity-gain
+    frequencies (each the crossing of lowest phase margin, as the stability bench reads it)."""
+    f = np.asarray(f, dtype=float)
+    composed, whole = np.asarray(composed, dtype=complex), np.asarray(whole, dtype=complex)
+    if not (f.shape == composed.shape == whole.shape) or np.any(whole == 0):
+        raise BenchError("loop gains: not one nonzero value a frequency each")
+    try:
+        _, fc_composed = meas.phase_margin(list(f), list(composed))
+        _, fc_whole = meas.phase_margin(list(f), list(whole))
+    except meas.MeasureError as err:
+        raise BenchError(f"loop gains: {err}") from err
+    band = f <= max(fc_composed, fc_whole)
+    ratio = composed[band] / whole[band]
+    return {"db": float(np.max(np.abs(20 * np.log10(np.abs(ratio))))),
+            "deg": float(np.max(np.abs(np.degrees(np.angle(ratio))))),
+            "ugf_composed": fc_composed, "ugf_whole": fc_whole}
 
 
 # WHOLE REGULATOR
@@ -319,10 +441,12 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (top and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    cload = float(os.environ.get("SIGNOFF_CLOAD", "nan"))
-    if not (math.isfinite(temp_c) and math.isfinite(cload)):
-        raise BenchError("SIGNOFF_TEMP and SIGNOFF_CLOAD must be numbers")
+    try:
+        vdd, cload = (float(os.environ.get("SIGNOFF_" + n, "nan")) for n in ("VDD", "CLOAD"))
+    except ValueError:
+        vdd = cload = float("nan")
+    if not (math.isfinite(vdd) and math.isfinite(cload)):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_CLOAD must be numbers")
     with open(os.path.join(top, "kit.inc"), "w") as fh:
         fh.write(f".include {header}\n.include {netlist}\n"
                  f".include {os.path.join(ROOT, 'cells', 'erdlo.spice')}\n")
@@ -335,13 +459,16 @@ def main():
     units = divider_units(netlist)
     resistors = resistor_count(netlist)
     rows, out = [], []
-    err_db, vn, vn_tran, means, sigmas, errors = [], [], [], [], [], []
+    err_db, vn, vn_tran, means, sigmas, errors, loop_db = [], [], [], [], [], [], []
     for load, amps in LOADS.items():
         op = read_values(os.path.join(top, f"op_{load}.txt"))
-        folders, gm_names = block_runs(top, load, op, devices)
-        f, block, error = figures(folders, gm_names, devices, units, op, cload, temp_c)
-        fl, gain = post.loop_gain_table(top, f"loop_{load}")
-        block["loop"] = model.fit_loop(fl, gain, BAND[1])
+        folders, gm_names, params = block_runs(top, load, amps, vdd, op, devices)
+        f, block, error, loop = figures(folders, gm_names, devices, units, params, cload)
+        fw, whole = post.loop_gain_table(top, f"loop_{load}")
+        if len(fw) != loop["f"].size or not np.allclose(fw, loop["f"]):
+            raise BenchError("the regulator's and the blocks' loop runs have different frequencies")
+        agree = loop_agreement(loop["f"], loop["composed"], whole)
+        loop_db.append(agree["db"])
         density = model.output_noise(f, block)
         ft, tran, check = regulator_noise(os.path.join(top, f"noise_{load}.dat"), resistors)
         if ft.shape != f.shape or not np.allclose(ft, f):
@@ -360,8 +487,17 @@ def main():
                 f"tran_10k_nv_{tag} = {tran[k] * 1e9:.6g}",
                 f"model_err_db_{tag} = {err_db[-1]:.6g}",
                 f"ea_in_10k_nv_{tag} = {amp10k * 1e9:.6g}",
-                f"loop_db_{tag} = {20 * math.log10(block['loop']['t0']):.6g}",
-                f"loop_f1_hz_{tag} = {block['loop']['f1']:.6g}",
+                f"loop_db_{tag} = {20 * math.log10(abs(loop['composed'][0])):.6g}",
+                f"loop_err_db_{tag} = {agree['db']:.4g}",
+                f"loop_err_deg_{tag} = {agree['deg']:.4g}",
+                f"ugf_mhz_{tag} = {agree['ugf_whole'] / 1e6:.5g}",
+                f"ugf_model_mhz_{tag} = {agree['ugf_composed'] / 1e6:.5g}",
+                f"vg_pass_v_{tag} = {params['vg_op']:.6g}",
+                f"vg_diff_mv_{tag} = {(params['vg_op'] - value(op, 'vga')) * 1e3:.4g}",
+                f"pass_gm_ms_{tag} = {loop['pass_gm'] * 1e3:.5g}",
+                f"pass_cgs_pf_{tag} = {loop['pass_cgs'] * 1e12:.5g}",
+                f"pass_cgd_pf_{tag} = {loop['pass_cgd'] * 1e12:.5g}",
+                f"ea_gm_us_{tag} = {loop['ea_gm'] * 1e6:.5g}",
                 f"negative_sources_{tag} = {check['negative']}",
                 f"unexplained_pct_{tag} = {100 * check['unexplained']:.3g}",
                 f"res_noisy_{tag} = {check['resistors']}",
@@ -380,6 +516,7 @@ def main():
     print(f"vout_model_low_v = {min(m - 3 * s for m, s in zip(means, sigmas)):.6g}")
     print(f"vout_model_high_v = {max(m + 3 * s for m, s in zip(means, sigmas)):.6g}")
     print(f"vout_model_err_mv = {max(errors, key=abs) * 1e3:.6g}")
+    print(f"loop_err_db = {max(loop_db):.4g}")
     print(f"vn_uvrms = {max(vn) * 1e6:.6g}")
     print(f"model_err_db = {max(abs(e) for e in err_db):.6g}")
 
@@ -387,7 +524,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, model.ModelError, post.MeasureError, OSError,
+    except (BenchError, model.ModelError, post.MeasureError, meas.MeasureError, OSError,
             subprocess.TimeoutExpired) as err:
         print(f"noise: {err}", file=sys.stderr)
         sys.exit(1)

@@ -77,52 +77,82 @@ def fit_source(f, psd):
 
 # LOOP
 
-def loop_gain(f, t0, f1, f2):
-    """T(f) = T0 / ((1 + j f/f1) (1 + j f/f2)); positive T0 is negative feedback."""
-    s = 1j * np.asarray(f, dtype=float)
-    return t0 / ((1 + s / f1) * (1 + s / f2))
+def pass_device(f, gm, gds, cgs, cgd, cdb):
+    """Currents into the pass device's gate and drain per volt, source and body at AC ground:
+    y_gg = s (Cgs + Cgd), y_gd = -s Cgd, y_dg = gm - s Cgd, y_dd = gds + s (Cgd + Cdb).
+    gm is positive: a rising gate takes current out of the PMOS's drain."""
+    figures = {"gm": gm, "gds": gds, "cgs": cgs, "cgd": cgd, "cdb": cdb}
+    for name, x in figures.items():
+        if not (math.isfinite(x) and x >= 0) or name == "gm" and x == 0:
+            raise ModelError(f"pass device: {name} = {x}")
+    s = 2j * math.pi * _array(f, "frequency", positive=True)
+    return {"gg": s * (cgs + cgd), "gd": -s * cgd, "dg": gm - s * cgd,
+            "dd": gds + s * (cgd + cdb)}
 
 
-def fit_loop(f, gain, f_max):
-    """DC gain and two poles of a measured loop gain, fitted on log T up to f_max."""
-    f = _array(f, "loop frequency", positive=True)
-    gain = np.asarray(gain, dtype=complex)
-    if gain.shape != f.shape or not np.all(np.isfinite(gain)) or np.any(gain == 0):
-        raise ModelError("loop gain: garbled or not one value a frequency")
-    if np.real(gain[0]) <= 0:
-        raise ModelError("loop gain: positive feedback at the lowest frequency")
-    band = f <= f_max
-    if band.sum() < 5:
-        raise ModelError(f"loop gain: fewer than five points below {f_max} Hz")
-    fb, gb = f[band], gain[band]
-    t0 = abs(gb[0])
-    below = np.nonzero(np.abs(gb) < t0 / math.sqrt(2))[0]
-    f1 = fb[below[0]] if below.size else fb[-1]
+def compose_loop(f, amplifier, pass_y, divider, sink, load):
+    """Loop gain at VG from the blocks' figures, as Middlebrook's break at VG reads it, with the
+    closed loop's feedback factor and the admittance at VOUT.
 
-    def residual(p):
-        d = np.log(loop_gain(fb, math.exp(p[0]), math.exp(p[1]), math.exp(p[2]))) - np.log(gb)
-        d = np.concatenate([np.real(d), np.angle(np.exp(1j * np.imag(d)))])
-        return d
+    amplifier: 'gm' (current out of OUT per volt at FB), 'gc' (current out of OUT per volt at
+    VOUT, through the compensation), 'y_out', 'y_fb', 'y_vout' (admittances into OUT, FB and
+    VOUT), 'y_fb_vout' (into FB per volt at VOUT) and 'y_vout_fb' (into VOUT per volt at FB).
+    pass_y: pass_device. divider: its h-parameters from VOUT to FB, 'beta' (FB per volt at VOUT,
+    FB open), 'y_in' (into VOUT, FB open), 'z_fb' (FB per ampere into FB, VOUT at AC ground) and
+    'h_rev' (into VOUT per ampere into FB). sink: admittance into it at VOUT. load: (conductance,
+    capacitance). Each figure is one value or one complex value a frequency. The amplifier is
+    taken as unilateral: what OUT does to its FB and VOUT pins is left out."""
+    f = _array(f, "frequency", positive=True)
+    s = 2j * math.pi * f
+    try:
+        a = {k: _spectrum(amplifier[k], f, "amplifier " + k) for k in
+             ("gm", "gc", "y_out", "y_fb", "y_vout", "y_fb_vout", "y_vout_fb")}
+        p = {k: _spectrum(pass_y[k], f, "pass device " + k) for k in ("gg", "gd", "dg", "dd")}
+        d = {k: _spectrum(divider[k], f, "divider " + k) for k in ("beta", "y_in", "z_fb", "h_rev")}
+        y_sink = _spectrum(sink, f, "sink")
+        g_load, c_load = load
+    except (KeyError, TypeError, ValueError) as err:
+        raise ModelError(f"block figures: {err} is missing or garbled") from err
+    if not (g_load >= 0 and c_load >= 0):
+        raise ModelError(f"load of {g_load} S and {c_load} F")
 
-    fit = optimize.least_squares(residual, [math.log(t0), math.log(f1), math.log(f_max * 10)])
-    if not fit.success:
-        raise ModelError(f"loop gain: the fit did not converge ({fit.message})")
-    t0, f1, f2 = np.exp(fit.x)
-    if f2 < f1:
-        f1, f2 = f2, f1
-    return {"t0": float(t0), "f1": float(f1), "f2": float(f2)}
+    # FB, loaded by the amplifier's input
+    beta = (d["beta"] - d["z_fb"] * a["y_fb_vout"]) / (1 + d["z_fb"] * a["y_fb"])
+    y_div = d["y_in"] - d["h_rev"] * (a["y_fb"] * beta + a["y_fb_vout"])
+
+    # VOUT per volt at the pass gate
+    y_vout = (p["dd"] + y_div + a["y_vout"] + a["y_vout_fb"] * beta + y_sink
+              + g_load + s * c_load)
+    h = -p["dg"] / y_vout
+
+    # VG: the amplifier's current into its own and the pass gate's admittance
+    y_gate = p["gg"] + p["gd"] * h
+    t = -(a["gm"] * beta + a["gc"]) * h / (a["y_out"] + y_gate)
+    if not np.all(np.isfinite(t)):
+        raise ModelError("composed loop: not a number at some frequency")
+    if t[0].real <= 0:
+        raise ModelError(f"composed loop: {t[0]:.3g} at {f[0]:g} Hz is not negative feedback")
+    return {"loop": t, "beta": beta, "admittance": y_vout}
 
 
-def input_to_output(f, loop, beta):
+def _spectrum(x, f, name):
+    x = np.asarray(x, dtype=complex)
+    if x.ndim == 0:
+        x = np.full(f.shape, x)
+    if x.shape != f.shape or not np.all(np.isfinite(x)):
+        raise ModelError(f"{name}: not one number a frequency")
+    return x
+
+
+def input_to_output(loop, beta):
     """VOUT per volt at the amplifier's input: (1 / beta) T / (1 + T)."""
-    t = loop_gain(f, loop["t0"], loop["f1"], loop["f2"])
+    t = np.asarray(loop)
     return t / (1 + t) / np.asarray(beta)
 
 
-def output_impedance(f, loop, admittance):
+def output_impedance(loop, admittance):
     """Closed-loop impedance at VOUT: the open loop's 1 / Y over 1 + T."""
-    t = loop_gain(f, loop["t0"], loop["f1"], loop["f2"])
-    return 1 / np.asarray(admittance) / (1 + t)
+    return 1 / np.asarray(admittance) / (1 + np.asarray(loop))
 
 
 # OUTPUT NOISE
@@ -130,11 +160,10 @@ def output_impedance(f, loop, admittance):
 def output_noise(f, block):
     """VOUT noise density in V/rtHz from the blocks' figures.
 
-    block: 'loop' (fit_loop), 'beta' (complex divider ratio at f), 'amplifier', 'reference',
+    block: 'loop', 'beta' and 'admittance' (compose_loop's, at f), 'amplifier', 'reference',
     'divider' (source_psd parameters, V^2/Hz at the amplifier's input), 'bias' (a list of
-    (source_psd parameters of a bias line, complex transfer of that line to the input at f)),
-    'admittance' (complex open-loop admittance at VOUT at f) and 'current' (a list of
-    source_psd parameters of currents into VOUT, A^2/Hz)."""
+    (source_psd parameters of a bias line, complex transfer of that line to the input at f)) and
+    'current' (a list of source_psd parameters of currents into VOUT, A^2/Hz)."""
     f = _array(f, "frequency", positive=True)
     try:
         at_input = (source_psd(f, **_psd(block["amplifier"]))
@@ -143,8 +172,9 @@ def output_noise(f, block):
         for line, transfer in block["bias"]:
             at_input = at_input + source_psd(f, **_psd(line)) * np.abs(transfer) ** 2
         currents = sum(source_psd(f, **_psd(c)) for c in block["current"])
-        gain = input_to_output(f, block["loop"], block["beta"])
-        z_out = output_impedance(f, block["loop"], block["admittance"])
+        loop = _spectrum(block["loop"], f, "loop")
+        gain = input_to_output(loop, _spectrum(block["beta"], f, "feedback factor"))
+        z_out = output_impedance(loop, _spectrum(block["admittance"], f, "admittance at VOUT"))
     except KeyError as err:
         raise ModelError(f"block figures: {err} is missing") from err
     density = np.sqrt(np.abs(gain) ** 2 * at_input + np.abs(z_out) ** 2 * currents)

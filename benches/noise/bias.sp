@@ -1,7 +1,7 @@
-erdlo noise: the reference feed at vrs and the bias lines, at the regulator's operating point
-* The bias alone, its inner nets started from the regulator's operating point (point.inc), VREF
-* fed through 10 kOhm as in every bench, FB held at its value, the top level's wire loads on the
-* lines.
+erdlo noise: the reference feed at vrs and the bias lines, the bias alone
+* Its inner nets start from the regulator's operating point (point.inc) as nodesets only. VREF is
+* fed through 10 kOhm as in every bench, FB is held at VREF (the regulated state), and the top
+* level's wire loads sit on the lines. Its operating point sets the other blocks' bias.
 .include kit.inc
 .include point.inc
 Vbat vbat 0 {vbat_op}

@@ -1,9 +1,12 @@
-erdlo noise: the divider's noise at FB and its ratio, at the regulator's VOUT
-* VOUT is held by a source, so onoise at FB is the divider's own noise behind its impedance, and
-* the AC ratio v(fb)/v(vo) is the feedback factor with Cff and Cb.
+erdlo noise: the divider's noise at FB, its ratio and its two-port
+* VOUT is held by a source, so onoise at FB is the divider's own noise behind its impedance. The
+* first AC run (FB open) gives the ratio v(fb)/v(vo) with Cff and Cb and the admittance at VOUT,
+* the second (1 A into FB, VOUT at AC ground) FB's impedance and the share of that current that
+* leaves through VOUT. The divider is linear, so its ratio at the nominal VOUT holds at any VOUT.
 .include kit.inc
 .include point.inc
-Vo vo 0 dc {vout_op} ac 1
+Vo vo 0 dc {vout_op} ac 0
+Ifb 0 fb dc 0 ac 0
 xdiv vo fb 0 erdlo_div
 Rw_fbb fb fb_b 5
 Cw_fbb fb_b 0 10f
@@ -14,14 +17,27 @@ set wr_singlescale
 set wr_vecnames
 op
 print all > div_op.txt
+alter @vo[acmag] = 1
 noise v(fb) vo dec 20 10 100k
 setplot previous
 wrdata div_noise.dat onoise_spectrum
-ac dec 20 10 100k
-let re = real(v(fb))
-let im = imag(v(fb))
-let ir = -real(i(vo))
-let ii = -imag(i(vo))
-wrdata div_ac.dat re im ir ii
+
+* FB OPEN
+ac dec 20 10 100meg
+let br = real(v(fb))
+let bi = imag(v(fb))
+let yr = -real(i(vo))
+let yi = -imag(i(vo))
+wrdata div_ac.dat br bi yr yi
+
+* CURRENT INTO FB
+alter @vo[acmag] = 0
+alter @ifb[acmag] = 1
+ac dec 20 10 100meg
+let zr = real(v(fb))
+let zi = imag(v(fb))
+let hr = -real(i(vo))
+let hi = -imag(i(vo))
+wrdata div_fb.dat zr zi hr hi
 .endc
 .end

@@ -1,8 +1,8 @@
 erdlo noise: the error amplifier's input-referred noise and the transfer of its bias lines
-* The amplifier alone at the regulator's operating point (point.inc): its bias lines and enable
-* are held at their values by noiseless sources, VOUT by a source, and OUT drives the pass gate.
-* A servo holds OUT at the regulator's VG through FB and is open above a millihertz, so FB is an
-* AC ground and inoise is the noise referred to the VREF input.
+* The amplifier alone at the blocks' operating point (point.inc): its bias lines and enable are
+* held at the bias block's values by noiseless sources, VOUT by a source, and OUT drives the pass
+* gate. A servo holds OUT at the gate voltage that carries the load through FB and is open above
+* a millihertz, so FB is an AC ground and inoise is the noise referred to the VREF input.
 .include kit.inc
 .include point.inc
 Vbat vbat 0 {vbat_op}

@@ -1,7 +1,8 @@
-erdlo noise: the pass device's and the sink's current noise at VOUT and their admittances
-* Gate, supply and the sink's control lines are held at the regulator's operating point
-* (point.inc). Each current is read through a 0 V meter and a 1 ohm transresistance, so onoise
-* is its density in A/rtHz.
+erdlo noise: the pass device's and the sink's current noise and small-signal figures at VOUT
+* Gate, supply and the sink's control lines are held at the blocks' operating point (point.inc),
+* the gate at the pass device's need. Each current is read through a 0 V meter and a 1 ohm
+* transresistance, so onoise is its density in A/rtHz. The straps are the top level's estimated
+* wire loads, and they count in the pass device's figures.
 .include kit.inc
 .include point.inc
 Vbat vbat 0 {vbat_op}
@@ -13,12 +14,19 @@ Vqrst qrst 0 {qrst_op}
 Vena ena 0 {ena_op}
 
 * PASS DEVICE
-Vmp vo dp 0
-xpass vbat vg dp erdlo_pass
+Rw_vg vg vg_p 30
+Cw_vg vg_p 0 200f
+Rw_src vbat vbat_p 0.1
+Vmp vo dm 0
+Rw_drn dm dp 0.1
+Cw_drn dp 0 150f
+xpass vbat_p vg_p dp erdlo_pass
 Hp np 0 Vmp 1
 
 * SINK
-Vms vo ds 0
+Vms vo dms 0
+Rw_sink dms ds 0.5
+Cw_sink ds 0 30f
 xsink ds 0 vqfg enb qrst ena erdlo_sink
 Hs ns 0 Vms 1
 
@@ -34,13 +42,27 @@ wrdata pass_noise.dat onoise_spectrum
 noise v(ns) vg dec 20 10 100k
 setplot previous
 wrdata sink_noise.dat onoise_spectrum
+
+* PASS DEVICE AT 10 KHZ
+* Currents into the gate (-i(vg)) and into the drain (i(vmp)), gate driven, then drain driven
+ac lin 1 10k 10k
+let w = 2 * pi * real(frequency)
+let pass_gm = real(i(vmp))
+let pass_cgg = -imag(i(vg)) / w
+print pass_gm pass_cgg > pass_pi.txt
 alter @vg[acmag] = 0
 alter @vo[acmag] = 1
-ac dec 20 10 100k
-let ypr = real(i(vmp))
-let ypi = imag(i(vmp))
+ac lin 1 10k 10k
+let w = 2 * pi * real(frequency)
+let pass_gds = real(i(vmp))
+let pass_cgd = imag(i(vg)) / w
+let pass_cdd = imag(i(vmp)) / w
+print pass_gds pass_cgd pass_cdd >> pass_pi.txt
+
+* SINK'S ADMITTANCE
+ac dec 20 10 100meg
 let ysr = real(i(vms))
 let ysi = imag(i(vms))
-wrdata out_ac.dat ypr ypi ysr ysi
+wrdata out_ac.dat ysr ysi
 .endc
 .end
