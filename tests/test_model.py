@@ -10,7 +10,6 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import erdlo_model as model  # noqa: E402
-import post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 F = np.logspace(1, 5, 81)
@@ -36,70 +35,118 @@ def test_thermal_noise_refuses_a_bad_input(r, t):
 
 # LOOP
 
-def first_order(t0, f1):
-    return {"t0": t0, "f1": f1, "f2": 1e15}
+def first_order(f, t0, f1):
+    return t0 / (1 + 1j * np.asarray(f, dtype=float) / f1)
+
+
+def one_pole(gm_ea=50e-6, r_ea=10e6, c_ea=1e-12, gc=0.0):
+    """A one-pole amplifier, a pass device without capacitances into 100 ohm, and an ideal
+    divider of 0.5: T = gm_ea x 0.5 x gm / (gds + 1 / 100 ohm) x r_ea / (1 + s r_ea c_ea)."""
+    amplifier = {"gm": gm_ea, "gc": gc, "y_out": 1 / r_ea + 2j * math.pi * LOOP_F * c_ea,
+                 "y_fb": 0.0, "y_vout": 0.0, "y_fb_vout": 0.0, "y_vout_fb": 0.0}
+    pass_y = model.pass_device(LOOP_F, 0.1, 1e-3, 0.0, 0.0, 0.0)
+    divider = {"beta": 0.5, "y_in": 0.0, "z_fb": 0.0, "h_rev": 0.0}
+    return amplifier, pass_y, divider, 0.0, (0.01, 0.0)
+
+
+LOOP_F = np.logspace(1, 8, 141)
+
+
+def test_one_pole_amplifier_into_a_resistive_load():
+    # T0 = 50 uS x 0.5 x 0.1 S / 11 mS x 10 MOhm = 2272.7, pole at 1 / (2 pi 10 MOhm 1 pF)
+    t = model.compose_loop(LOOP_F, *one_pole())["loop"]
+    expected = first_order(LOOP_F, 50e-6 * 0.5 * 0.1 / 0.011 * 10e6, 1 / (2 * math.pi * 1e-5))
+    assert abs(t[0]) == pytest.approx(2272.7, rel=1e-4)
+    assert np.allclose(t, expected, rtol=1e-9, atol=0)
+
+
+def test_pass_gate_capacitance_takes_its_miller_share():
+    # gate-drain capacitance C alone: T = gm_ea beta (gm - sC) / (G_ea G_o + s C (G_ea + G_o + gm))
+    # with G_o = gds + 1 / 100 ohm: the dominant pole moves down by 1 + gm / G_o and a
+    # right-half-plane zero sits at gm / C
+    amplifier, _, divider, sink, load = one_pole(c_ea=0.0)
+    c = 1e-12
+    pass_y = model.pass_device(LOOP_F, 0.1, 1e-3, 0.0, c, 0.0)
+    t = model.compose_loop(LOOP_F, amplifier, pass_y, divider, sink, load)["loop"]
+    s = 2j * math.pi * LOOP_F
+    g_ea, g_o = 1e-7, 0.011
+    expected = 50e-6 * 0.5 * (0.1 - s * c) / (g_ea * g_o + s * c * (g_ea + g_o + 0.1))
+    assert np.allclose(t, expected, rtol=1e-9, atol=0)
+    pole = g_ea * g_o / (2 * math.pi * c * (g_ea + g_o + 0.1))
+    k = int(np.argmin(np.abs(LOOP_F - 100 * pole)))
+    assert np.angle(t[k], deg=True) == pytest.approx(-90, abs=1.0)
+
+
+def test_compensation_adds_to_the_forward_path():
+    plain = model.compose_loop(LOOP_F, *one_pole())["loop"]
+    both = model.compose_loop(LOOP_F, *one_pole(gc=25e-6))["loop"]
+    assert np.allclose(both, 2 * plain, rtol=1e-12)
+
+
+def test_the_amplifier_input_loads_the_divider():
+    # beta = (0.5 - 1e5 x 1e-6) / (1 + 1e5 x 1e-5) = 0.2; the divider draws
+    # 1e-3 - (-0.5) (1e-5 x 0.2 + 1e-6) = 1.0015e-3 S at VOUT, beside the pass device's 1 mS,
+    # the load's 10 mS and the amplifier's VOUT pin of 2e-3 + 4e-3 x 0.2 S
+    amplifier, pass_y, _, sink, load = one_pole(c_ea=0.0)
+    amplifier.update(y_fb=1e-5, y_fb_vout=1e-6, y_vout=2e-3, y_vout_fb=4e-3)
+    divider = {"beta": 0.5, "y_in": 1e-3, "z_fb": 1e5, "h_rev": -0.5}
+    out = model.compose_loop(LOOP_F, amplifier, pass_y, divider, sink, load)
+    y_vout = 1e-3 + 1.0015e-3 + 2.8e-3 + 0.01
+    assert np.allclose(out["beta"], 0.2, rtol=1e-12)
+    assert np.allclose(out["admittance"], y_vout, rtol=1e-12)
+    assert np.allclose(out["loop"], 50e-6 * 0.2 * 0.1 / y_vout * 1e7, rtol=1e-12)
+
+
+def test_composed_loop_refuses_positive_feedback():
+    amplifier, pass_y, divider, sink, load = one_pole()
+    amplifier["gm"] = -50e-6
+    with pytest.raises(model.ModelError):
+        model.compose_loop(LOOP_F, amplifier, pass_y, divider, sink, load)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "short", "text", "load"])
+def test_composed_loop_refuses_a_garbled_or_missing_figure(garble):
+    amplifier, pass_y, divider, sink, load = one_pole()
+    if garble == "missing":
+        del amplifier["gc"]
+    elif garble == "nan":
+        divider["beta"] = np.full(LOOP_F.size, 0.5 + 0j)
+        divider["beta"][70] = complex("nan")
+    elif garble == "short":
+        sink = np.zeros(LOOP_F.size - 1)
+    elif garble == "text":
+        amplifier["y_fb"] = "zero"
+    else:
+        load = (0.01,)
+    with pytest.raises(model.ModelError):
+        model.compose_loop(LOOP_F, amplifier, pass_y, divider, sink, load)
+
+
+@pytest.mark.parametrize("figures", [(0.0, 1e-3, 1e-12, 1e-13, 1e-13),
+                                     (0.1, 1e-3, -1e-12, 1e-13, 1e-13),
+                                     (0.1, float("nan"), 1e-12, 1e-13, 1e-13)])
+def test_pass_device_refuses_a_bad_figure(figures):
+    with pytest.raises(model.ModelError):
+        model.pass_device(LOOP_F, *figures)
 
 
 def test_first_order_loop_at_and_above_its_closed_loop_corner():
-    loop = first_order(1e3, 100.0)
     corner = 100.0 * (1 + 1e3)
-    at = abs(model.input_to_output(np.array([corner]), loop, 1.0)[0])
-    above = abs(model.input_to_output(np.array([10 * corner]), loop, 1.0)[0])
+    f = np.array([corner, 10 * corner])
+    at, above = np.abs(model.input_to_output(first_order(f, 1e3, 100.0), 1.0))
     assert at == pytest.approx(1e3 / 1001 / math.sqrt(2), rel=1e-3)
     assert above == pytest.approx(at * math.sqrt(2) / math.sqrt(101), rel=1e-3)
 
 
 def test_input_to_output_is_one_over_beta_inside_the_loop():
-    h = model.input_to_output(np.array([10.0]), first_order(1e5, 1e3), 2 / 3)[0]
+    h = model.input_to_output(first_order(np.array([10.0]), 1e5, 1e3), 2 / 3)[0]
     assert h.real == pytest.approx(1.5, rel=1e-4)
     assert abs(h.imag) < 1e-3
 
 
 def test_output_impedance_falls_by_one_plus_t():
-    z = model.output_impedance(np.array([1.0]), first_order(99.0, 1e6), np.array([1e-3 + 0j]))
+    z = model.output_impedance(first_order(np.array([1.0]), 99.0, 1e6), np.array([1e-3 + 0j]))
     assert abs(z[0]) == pytest.approx(10.0, rel=1e-4)
-
-
-def test_fit_loop_recovers_two_poles():
-    gain = model.loop_gain(F, 3e5, 3.0, 4e6)
-    fit = model.fit_loop(F, gain, 1e5)
-    assert fit["t0"] == pytest.approx(3e5, rel=1e-3)
-    assert fit["f1"] == pytest.approx(3.0, rel=1e-3)
-    assert fit["f2"] == pytest.approx(4e6, rel=1e-2)
-
-
-def test_fit_loop_refuses_positive_feedback():
-    with pytest.raises(model.ModelError):
-        model.fit_loop(F, -model.loop_gain(F, 3e5, 3.0, 4e6), 1e5)
-
-
-def test_fit_loop_refuses_a_garbled_gain():
-    gain = model.loop_gain(F, 3e5, 3.0, 4e6)
-    gain[10] = complex("nan")
-    with pytest.raises(model.ModelError):
-        model.fit_loop(F, gain, 1e5)
-    with pytest.raises(model.ModelError):
-        model.fit_loop(F, gain[:20], 1e5)
-
-
-def test_fit_loop_of_the_regulator_below_100k():
-    f, gain = post.loop_gain_table(CASES, "noise_loop_tt_20m")
-    fit = model.fit_loop(f, gain, 1e5)
-    f = np.array(f)
-    band = f <= 1e5
-    err = np.abs(np.log(model.loop_gain(f[band], **fit) / np.array(gain)[band]))
-    assert np.max(err) < math.log(10 ** (1 / 20))
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: two poles fitted below 100 kHz do not hold "
-                   "the regulator's loop to its unity-gain frequency; above 300 kHz the loop has "
-                   "a pole-zero doublet that the model leaves out, so it serves noise to 100 kHz only")
-def test_fit_loop_holds_to_the_unity_gain_frequency():
-    f, gain = post.loop_gain_table(CASES, "noise_loop_tt_20m")
-    fit = model.fit_loop(f, gain, 1e5)
-    f, gain = np.array(f), np.array(gain)
-    k = int(np.nonzero(np.abs(gain) < 1)[0][0])
-    assert abs(20 * math.log10(abs(model.loop_gain(f[k], **fit)) / abs(gain[k]))) < 1.0
 
 
 # NOISE SOURCES AND THE INTEGRAL
@@ -139,7 +186,7 @@ def test_integral_refuses_a_band_outside_the_data():
 def block_figures():
     white = {"white": 1e-16, "flicker": 0.0, "alpha": 1.0, "pole": 1e12}
     silent = dict(white, white=1e-40)
-    return {"loop": first_order(1e6, 10.0), "beta": np.full(F.size, 2 / 3 + 0j),
+    return {"loop": first_order(F, 1e6, 10.0), "beta": np.full(F.size, 2 / 3 + 0j),
             "amplifier": white, "reference": silent, "divider": silent, "bias": [],
             "admittance": np.full(F.size, 1e-3 + 0j), "current": [silent]}
 
