@@ -33,6 +33,7 @@ BAND = (10.0, 1e5)
 DECKS = os.path.join(ROOT, "benches", "noise")
 VREF_V = 1.2  # the benches' reference source
 VOUT_NOMINAL = 1.8  # where the divider's ratio is read
+FB_SPAN = 0.01  # V, the reach of the amplifier's FB servo either side of vrs
 BIAS_NETS = ("vrs", "vbn", "vbp", "vcp", "vcn", "enea", "vqfg", "enb", "qrst", "ena")
 
 
@@ -191,12 +192,14 @@ def resistor_count(netlist):
 
 # BLOCK FIGURES AT ONE LOAD
 
-def point(folder, params, op, prefixes=(), extra_save=()):
+def point(folder, params, op, prefixes=(), extra_save=(), guesses=None):
     """The blocks' operating point as parameters, and the regulator's as nodesets of the named
-    blocks' inner nets, which only start Newton's search."""
+    blocks' inner nets, which with guesses ({net: volts}) only start Newton's search."""
     names = sorted(params)
     lines = [".param " + " ".join(f"{n}={params[n]:.9g}" for n in names[k:k + 6])
              for k in range(0, len(names), 6)]
+    if guesses:
+        lines.append(".nodeset " + " ".join(f"v({n})={v:.9g}" for n, v in guesses.items()))
     for prefix in prefixes:
         sets = [f"v({prefix}.{k[len('xdut.' + prefix) + 1:]})={v:.9g}" for k, v in op.items()
                 if k.startswith(f"xdut.{prefix}.") and "#" not in k]
@@ -227,11 +230,11 @@ def block_runs(top, load, amps, vdd, op, devices):
     base = os.path.join(top, f"load_{load}")
     folders = {}
 
-    def block(deck, params, prefixes=(), extra_save=()):
+    def block(deck, params, prefixes=(), extra_save=(), guesses=None):
         folder = os.path.join(base, deck[:-3])
         os.makedirs(folder, exist_ok=True)
         shutil.copy(os.path.join(top, "kit.inc"), folder)
-        point(folder, params, op, prefixes, extra_save)
+        point(folder, params, op, prefixes, extra_save, guesses)
         run(folder, deck)
         folders[deck[:-3]] = folder
         return folder
@@ -256,13 +259,18 @@ def block_runs(top, load, amps, vdd, op, devices):
                                        amps + i_div + i_sink)
     block("out.sp", params, ["xsink"])
 
-    # amplifier with its bias, then alone for its noise
-    params["fb_op"] = params["vrs_op"]
-    loop_op = read_values(os.path.join(block("ea_loop.sp", params, ["xbias", "xea"]),
-                                       "ea_loop_op.txt"))
+    # amplifier with its bias, then alone for its noise; the servo's reach is bounded, because
+    # the bias's power-good input on FB gives it a second solution with FB far below VREF
+    params.update(fb_op=params["vrs_op"], fb_span=FB_SPAN)
+    guesses = {"fb": params["vrs_op"], "vrs": params["vrs_op"]}
+    loop_op = read_values(os.path.join(block("ea_loop.sp", params, ["xbias", "xea"],
+                                             guesses=guesses), "ea_loop_op.txt"))
     params["fb_op"] = value(loop_op, "fb")
+    if abs(params["fb_op"] - params["vrs_op"]) > 0.8 * FB_SPAN:
+        raise BenchError(f"ea_loop: FB rests at {params['fb_op']:.6g} V, at the servo's reach")
     gm_names = {d[0]: f"@m.xea.{d[0]}.m{d[1].lower()}[gm]" for g in devices.values() for d in g}
-    block("ea.sp", params, ["xea"], list(gm_names.values()))
+    block("ea.sp", params, ["xea"], list(gm_names.values()),
+          {"out": params["vg_op"], "fb": params["fb_op"]})
     return folders, gm_names, params
 
 
@@ -388,21 +396,30 @@ def figures(folders, gm_names, devices, units, params, cload):
     return f, block, error, loop
 
 
+def unity_gain_frequency(f, loop):
+    """The highest frequency at which |T| falls through 1, interpolated on log f and dB."""
+    try:
+        found = meas.crossings(list(np.log10(f)), list(20 * np.log10(np.abs(loop))), 0.0, "down")
+    except meas.MeasureError as err:
+        raise BenchError(f"loop gain: {err}") from err
+    if not found:
+        raise BenchError("loop gain: |T| never falls through 1")
+    return 10 ** found[-1]
+
+
 def loop_agreement(f, composed, whole):
     """The largest difference of the composed loop from the whole loop, in dB of magnitude and
     in degrees of phase, up to the later of their unity-gain frequencies, and both unity-gain
-    frequencies (each the crossing of lowest phase margin, as the stability bench reads it)."""
+    frequencies."""
     f = np.asarray(f, dtype=float)
     composed, whole = np.asarray(composed, dtype=complex), np.asarray(whole, dtype=complex)
-    if not (f.shape == composed.shape == whole.shape) or np.any(whole == 0):
-        raise BenchError("loop gains: not one nonzero value a frequency each")
-    try:
-        _, fc_composed = meas.phase_margin(list(f), list(composed))
-        _, fc_whole = meas.phase_margin(list(f), list(whole))
-    except meas.MeasureError as err:
-        raise BenchError(f"loop gains: {err}") from err
-    band = f <= max(fc_composed, fc_whole)
-    ratio = composed[band] / whole[band]
+    if (not f.shape == composed.shape == whole.shape or f.size < 2
+            or not np.all(np.isfinite(composed) & np.isfinite(whole))
+            or np.any(composed == 0) or np.any(whole == 0)):
+        raise BenchError("loop gains: not one finite, nonzero value a frequency each")
+    fc_composed = unity_gain_frequency(f, composed)
+    fc_whole = unity_gain_frequency(f, whole)
+    ratio = (composed / whole)[f <= max(fc_composed, fc_whole)]
     return {"db": float(np.max(np.abs(20 * np.log10(np.abs(ratio))))),
             "deg": float(np.max(np.abs(np.degrees(np.angle(ratio))))),
             "ugf_composed": fc_composed, "ugf_whole": fc_whole}

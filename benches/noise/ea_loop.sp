@@ -3,7 +3,8 @@ erdlo noise: the error amplifier's admittances at FB, VOUT and OUT, at the pass 
 * impedance shapes the loop near its unity-gain frequency. VOUT is held at the blocks' VOUT, and
 * OUT at the gate voltage that carries the load (point.inc). A servo sets FB so that OUT's source
 * carries no DC current, as the pass gate draws none, and is open above a millihertz. Each AC
-* run drives one port and writes the currents into all three.
+* run drives one port and writes the currents into all three. The servo's reach is fb_span
+* either side of vrs, so that FB cannot fall to where the bias's power-good input resets vrs.
 .include kit.inc
 .include point.inc
 Vbat vbat 0 {vbat_op}
@@ -24,7 +25,7 @@ Cw_enea enea 0    10f
 xea vbat 0 vrs fb out vout vbn vbp vcp vcn enea erdlo_ea
 
 * FB SERVO
-Bfb fbs 0 V = {fb_op} - 1e8 * i(Vg)
+Bfb fbs 0 V = {fb_op} - {fb_span} * tanh(1e8 / {fb_span} * i(Vg))
 Lfb fbs fbn 1e6
 Cfb fbn 0 1
 Vfb fb fbn dc 0 ac 0
