@@ -115,16 +115,43 @@ enable hold, the starts peaked at 2.05 to 3.32 V (doc/failures.md).
 
 The Python model (model/erdlo_model.py, numpy and scipy) gives VOUT's noise density and its
 output error from the blocks' own figures at each corner. The noise bench (benches/noise.py, a
-command bench of signoff/erdlo.toml) powers the regulator up at 0.1 and 20 mA, takes Newton's
-operating point from the settled state as the AC benches do, and then runs each block alone at
-that point (benches/noise/): the amplifier's input-referred noise and the transfer of its four
-bias lines, the reference feed at vrs (the 10 kOhm source and the bypass), the divider's noise
-and ratio, the pass device's and the sink's current noise, and the loop gain at VG, fitted with
-two poles below 100 kHz. The model adds the input sources in power, takes them to VOUT through
-(1/beta) T/(1 + T), and is compared at 10 kHz with the whole regulator's .noise (row noise_model).
-Its integral from 10 Hz to 100 kHz is the stretch row noise_total. Its output error is
-(VREF + offset)/beta from the same runs, with a sigma from the threshold mismatch of the pair, the
-folded sources and the mirror, weighted by their gm, and from the divider's segments.
+command bench of signoff/erdlo.toml) powers the regulator up at 0.1 and 20 mA and takes Newton's
+operating point from the settled state as the AC benches do. It then runs each block alone
+(benches/noise/) at the blocks' own operating point, and the regulator's serves only as their
+starting guess. The bias runs with FB at VREF, VOUT sits at vrs/beta of the bias and the divider,
+the pass gate at the voltage that carries the load, the divider and the sink there, and the
+amplifier's FB where its output rests at that voltage. The runs give the amplifier's
+input-referred noise and the transfer of its four bias lines, the reference feed at vrs (the
+10 kOhm source and the bypass), the divider's noise and two-port, the pass device's and the sink's
+current noise, the pass device's gm, gds and capacitances at 10 kHz, and the amplifier's
+admittances at FB, VOUT and OUT, fed by its own bias block, whose lines are no AC ground near the
+unity-gain frequency.
+
+The model composes the loop gain at VG from these figures, as Middlebrook's break at VG reads it:
+
+    beta   = (beta_div - Z_FB y_FB,VOUT) / (1 + Z_FB y_FB)       FB loaded by the amplifier
+    H      = -(gm - s Cgd) / Y_VOUT                             VOUT per volt at the pass gate
+    Y_gate = s (Cgs + Cgd) - s Cgd H                            the pass gate, Miller share included
+    T      = -(Gm beta + Gc) H / (Y_OUT + Y_gate)
+
+Gm and Gc are the amplifier's output currents per volt at FB and at VOUT (the compensation),
+Y_OUT its output admittance, and Y_VOUT holds the pass device's gds + s (Cgd + Cdb), the divider,
+the amplifier's VOUT pin, the sink and the load. The amplifier is taken as unilateral. The model
+adds the input sources in power, takes them to VOUT through (1/beta) T/(1 + T), and is compared
+at 10 kHz with the whole regulator's .noise (row noise_model). Its integral from 10 Hz to 100 kHz
+is the stretch row noise_total. Its output error is (VREF + offset)/beta from the same runs, with
+a sigma from the threshold mismatch of the pair, the folded sources and the mirror, weighted by
+their gm, and from the divider's segments.
+
+The bench prints the composed loop against the whole regulator's loop gain at VG from 10 Hz to
+100 MHz: the largest difference up to the later of the two unity-gain frequencies (loop_err_db
+and loop_err_deg) and both frequencies (ugf_model_mhz, ugf_mhz). Over the five corners, -40 and
+120 C, 0 and 50 pF and both loads, the composed loop lies within 0.12 dB and 0.45 deg of the
+whole one, and the unity-gain frequencies (0.31 to 12.1 MHz) agree within 1.5 %. The pass
+device's need puts VG within 0.03 mV of the regulator's, and noise_model reads at most 0.0031 dB
+(`signoff sim signoff/erdlo.toml noise --corner C`, one corner a run, at 5f0a072). A slip that
+the blocks do not see, a 20 MOhm leak from the pass gate to VBAT in a scratch copy of the top
+level, reads loop_err_db = 21.8 dB at tt, -40 C, 0 pF, while model_err_db stays at 0.015 dB.
 
 The bench checks the .noise traps of the kit. Every res_high_po whose ends differ must make
 thermal noise at 10 kHz, or the bench fails. The kit gives fully-on nfet_g5v0d10v5 switches a

@@ -121,11 +121,15 @@ Output noise density of the transistors and of the model at 0.1 and 20 mA at ss 
 
 The Python model (model/erdlo_model.py) gives VOUT's noise density and its output error from the
 blocks' own figures at the corner. The noise bench (benches/noise.py) runs each block alone at the
-regulator's operating point: the amplifier's input-referred noise and the transfer of its bias
-lines, the reference feed at vrs, the divider's noise and ratio, the pass device's and the sink's
-current noise, and the loop's gain, fitted with two poles below 100 kHz. The model adds the input
-sources in power, takes them to VOUT through (1/beta) T/(1 + T) and the output currents through
-the closed loop's impedance, and is compared with the whole regulator's .noise at 0.1 and 20 mA.
+blocks' own operating point, with the pass gate at the voltage that carries the load: the
+amplifier's input-referred noise and the transfer of its bias lines, the reference feed at vrs,
+the divider's noise and two-port, the pass device's and the sink's current noise, the pass
+device's gm, gds and capacitances, and the amplifier's admittances at FB, VOUT and OUT. The model
+composes the loop gain at VG from them, adds the input sources in power, takes them to VOUT
+through (1/beta) T/(1 + T) and the output currents through the closed loop's impedance, and is
+compared with the whole regulator's .noise at 0.1 and 20 mA. The composed loop lies within
+0.12 dB of the whole regulator's up to the unity-gain frequency at every corner (noise
+loop_err_db, `signoff sim signoff/erdlo.toml noise --corner C`, one corner a run, at 5f0a072).
 The output error is (VREF + offset)/beta from the same runs, and its sigma is built from the
 threshold mismatch of the input pair, the folded sources and the mirror, weighted by their gm at
 the operating point, and from the divider segments' mismatch, with the kit's coefficients (as in

@@ -613,3 +613,24 @@ Seen: the amplifier deck's five AC runs, one for each excitation (VREF and the f
 wrote transfers of exactly zero, and the model stopped on a zero DC gain. Why: `alter @$src[acmag]`
 inside a `foreach` does not substitute the loop variable, and ngspice gives no error. Fix: the five
 runs are written out, each with its own `alter` lines.
+
+## Noise bench: the composed loop with ideal bias lines
+Seen: the first loop composed from the block runs, with the amplifier's bias lines held by ideal
+sources, agreed with the whole regulator's loop within 0.15 dB up to 3 MHz but read 1.6 dB and
+9.8 deg apart near the unity-gain frequency, 11.4 MHz against 9.5 MHz (tt, -40 C, 0 pF, 20 mA;
+scratch decks on the noise bench's run folder of `signoff sim signoff/erdlo.toml noise --corner
+tt` at a1d0b37). Why: the bias lines come from diode-connected devices at about 1 uA, so they are
+no AC ground at megahertz, and the bias's power-good input on FB loads the loop as well. Fix:
+benches/noise/ea_loop.sp feeds the amplifier from erdlo_bias, with FB on the bias's FB input as
+the top level wires it. Fed by the bias with its FB input held apart, the same point read
+0.17 dB, and with both 0.0025 dB (noise loop_err_db_hi at 662104b).
+
+## Noise bench: the amplifier's servo found FB far below VREF
+Seen: with the bias in the amplifier's loop deck, the FB servo settled at -65 V at ss, -40 C,
+2.1 V, at -9.7 V at ff, -40 C and at 0.40 V at ss_rc_low, 120 C, and the composed loop read
+positive feedback at 10 Hz (`signoff sim signoff/erdlo.toml noise --corner ss,ff,ss_rc_low` one
+corner a run, at 662104b and the edit after it). Why: a low FB trips the bias's power-good input,
+qrst rises and resets vrs towards the start of its soft-start (0.24 V), and an unbounded servo
+follows it, so the deck has a second solution. Fix: the servo's reach is bounded by a tanh to
+10 mV either side of vrs, Newton starts from FB = vrs, and the bench fails if FB rests beyond
+80 % of that reach. Every corner then ran (same commands at 5f0a072).
