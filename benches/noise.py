@@ -5,11 +5,12 @@ regulator's .noise at 0.1 and 20 mA.
 
 Prints model_err_db (the largest |model / transistors| at 10 kHz over both loads, in dB) and
 vn_uvrms (the model's noise from 10 Hz to 100 kHz, the larger of the two loads), the model's
-output error figures, the loop composed from the blocks against the whole regulator's loop gain
-(loop_err_db, up to the unity-gain frequency), and writes noise_density.csv. Exits 1 when a run
-or a reading fails.
+output error figures and the loop composed from the blocks against the whole regulator's loop gain
+(loop_err_db, up to the unity-gain frequency). Writes noise_density.csv and loop_gain.csv (both
+loops from 10 Hz to 100 MHz). Exits 1 when a run or a reading fails.
 """
 
+import cmath
 import math
 import os
 import re
@@ -475,7 +476,7 @@ def main():
     devices = amplifier_devices(netlist)
     units = divider_units(netlist)
     resistors = resistor_count(netlist)
-    rows, out = [], []
+    rows, loop_rows, out = [], [], []
     err_db, vn, vn_tran, means, sigmas, errors, loop_db = [], [], [], [], [], [], []
     for load, amps in LOADS.items():
         op = read_values(os.path.join(top, f"op_{load}.txt"))
@@ -486,6 +487,7 @@ def main():
             raise BenchError("the regulator's and the blocks' loop runs have different frequencies")
         agree = loop_agreement(loop["f"], loop["composed"], whole)
         loop_db.append(agree["db"])
+        loop_rows += [(fq, amps, w, c) for fq, w, c in zip(loop["f"], whole, loop["composed"])]
         density = model.output_noise(f, block)
         ft, tran, check = regulator_noise(os.path.join(top, f"noise_{load}.dat"), resistors)
         if ft.shape != f.shape or not np.allclose(ft, f):
@@ -526,6 +528,12 @@ def main():
         fh.write("frequency_hz,load_a,transistor_v_rthz,model_v_rthz\n")
         for r in rows:
             fh.write(f"{r[0]:.6e},{r[1]:.6g},{r[2]:.6e},{r[3]:.6e}\n")
+    with open(os.path.join(top, "loop_gain.csv"), "w") as fh:
+        fh.write("frequency_hz,load_a,transistor_db,transistor_deg,model_db,model_deg\n")
+        for fq, amps, w, c in loop_rows:
+            fh.write(f"{fq:.6e},{amps:.6g},{20 * math.log10(abs(w)):.6f},"
+                     f"{math.degrees(cmath.phase(w)):.4f},{20 * math.log10(abs(c)):.6f},"
+                     f"{math.degrees(cmath.phase(c)):.4f}\n")
     print("\n".join(out))
     print(f"vn_tran_uvrms = {max(vn_tran) * 1e6:.6g}")
     print(f"vout_model_v = {means[0]:.6g}")

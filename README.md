@@ -145,13 +145,15 @@ their gm, and from the divider's segments.
 
 The bench prints the composed loop against the whole regulator's loop gain at VG from 10 Hz to
 100 MHz: the largest difference up to the later of the two unity-gain frequencies (loop_err_db
-and loop_err_deg) and both frequencies (ugf_model_mhz, ugf_mhz). Over the five corners, -40 and
+and loop_err_deg) and both frequencies (ugf_model_mhz, ugf_mhz), and writes both loops into
+loop_gain.csv. Over the five corners, -40 and
 120 C, 0 and 50 pF and both loads, the composed loop lies within 0.12 dB and 0.45 deg of the
 whole one, and the unity-gain frequencies (0.31 to 12.1 MHz) agree within 1.5 %. The pass
 device's need puts VG within 0.03 mV of the regulator's, and noise_model reads at most 0.0031 dB
 (`signoff sim signoff/erdlo.toml noise --corner C`, one corner a run, at 5f0a072). A slip that
 the blocks do not see, a 20 MOhm leak from the pass gate to VBAT in a scratch copy of the top
-level, reads loop_err_db = 21.8 dB at tt, -40 C, 0 pF, while model_err_db stays at 0.015 dB.
+level, reads loop_err_db = 21.8 dB and vout_model_err_mv = 2.2 mV at tt, -40 C, 0 pF (same
+command at 5f0a072 on the copy), while model_err_db stays at 0.015 dB.
 
 The bench checks the .noise traps of the kit. Every res_high_po whose ends differ must make
 thermal noise at 10 kHz, or the bench fails. The kit gives fully-on nfet_g5v0d10v5 switches a
