@@ -1,5 +1,5 @@
 erdlo noise: the pass device's gate voltage against its current, at the blocks' VOUT
-* VOUT is held at VREF / beta of the bias and the divider (point.inc). The operating point gives
+* VOUT is held at vrs / beta of the bias and the divider (point.inc). The operating point gives
 * the sink's current there, and the gate sweep the pass device's current, from which the bench
 * takes the gate voltage that carries the load, the divider and the sink. The straps are the top
 * level's estimated wire loads.
