@@ -5,7 +5,7 @@
 * rests just under conduction at the replica's level. A rise of VOUT turns MUs on; its current
 * above the 1 uA dead zone is mirrored x10 onto VG, bounded by MUl, so that VG closes the pass
 * device within a load release. At idle MUd and MUo sit at VSG ~ 0: no small-signal gain, and
-* 0.9 uA in all.
+* about 1 uA in all.
 * replica bias, half a vbp unit (0.5 uA)
 XMUb qu  vbp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica diode, W/L = 100 so that 0.5 uA is weak inversion
@@ -14,14 +14,14 @@ XMUr qu  qu  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=100 L=1 nf=5 ad=14.5 as=14.5
 XRu qu  gu  VSS sky130_fd_pr__res_high_po w=0.35 l=29.14
 * Cu = 3.0 pF, about 10x MUs's gate; top plate on gu
 XCu gu VOUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-* sensor, 0.8 of the replica: idles near 0.4 uA, under the dead zone by 2x for its mismatch
+* sensor, 0.8 of the replica: idles at 0.5 uA (its drain at VBAT), under the dead zone by 1.8x
 XMUs du  gu  su   VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=1 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
-* current limit, 16 vbn units' worth (W/L = 64 against the unit's 4): 160 uA on VG at most
-XMUl su  vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=32 L=0.5 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* current limit, eight vbn units at the unit's L, so that the bound holds over corners: 80 uA on VG
+XMUl su  vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=128 L=4 nf=8 ad=18.56 as=18.56 pd=130.32 ps=130.32
 * dead-zone source, one vbp unit (1 uA)
 XMUz du  vbp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * x10 mirror. du rests at VBAT and must fall about 0.8 V before MUo conducts: about 40 ns at the
-* sensor's current, the path's delay (doc/failures.md)
+* sensor's current, the path's delay
 XMUd du  du  VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMUo VG  du  VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
 * holds gu at VSS in shutdown, so that VOUT's fall and rise at EN do not fire the path
