@@ -75,9 +75,10 @@ XCline n4 VBAT sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 XMQb qr  vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * replica diode, W/L = 300 so that 1 uA is weak inversion
 XMQr qr  qr  VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=300 L=1 nf=15 ad=43.5 as=43.5 pd=304.35 ps=304.35
-* Rq = 30 kOhm of res_high_po (325 ohm/sq body, 0.7 kOhm of heads). Rq x Cq = 90 ns, so only fast
-* falls fire the path, and gq lags a 0.6 V/us rise of VBAT by about 54 mV, inside the dead zone.
-XRq qr  gq  VSS sky130_fd_pr__res_high_po w=0.35 l=29.14
+* Rq = 7.4 kOhm of res_high_po (325 ohm/sq body, 0.7 kOhm of heads). gq lags a rise of VBAT by
+* Rq x Cq times its slope, and a 1.5 V/us supply step once fired the path through the whole rise
+* at 30 kOhm (doc/failures.md). Cq still couples a fast fall of VOUT at once.
+XRq qr  gq  VSS sky130_fd_pr__res_high_po w=0.35 l=7.2
 * Cq = 3.0 pF, about 7x MS's gate (coupling 0.87); top plate on gq
 XCq gq VOUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 * sensor, 0.4 of the replica: idles near 0.4 uA, a fifth of the dead zone; L = 1 against DIBL

@@ -248,7 +248,9 @@ mos erdlo_ea_switch  p 1 0.5 1 up
 mos erdlo_ea_pcas    p 20 2 1 down
 mos erdlo_ea_qr      p 20 1 15 down
 mos erdlo_ea_sense   p 20 1 6 down
-resistor erdlo_ea_rq 29.14
+# Rq, its length also placing its two head straps
+set rq_l 7.2
+resistor erdlo_ea_rq $rq_l
 mim erdlo_ea_ccp 19.85
 mim erdlo_ea_ccn 35.91
 mim erdlo_ea_cline 26.3
@@ -337,10 +339,10 @@ tie XMc2 f2_b
 gate XMc2 vcp
 
 # resistor heads and a ring tie on its left strip
-strap $res_x [expr {$res_y + 15.0}] qr_b
-strap $res_x [expr {$res_y - 15.0}] gq_g
-via mcon [expr {$res_x - 0.8}] $track(VSS_b)
-touch VSS_b [expr {$res_x - 0.8}]
+strap $res_x [expr {$res_y + $rq_l / 2.0 + 0.43}] qr_b
+strap $res_x [expr {$res_y - $rq_l / 2.0 - 0.43}] gq_g
+via mcon [expr {$res_x - 0.8}] $res_y
+strap [expr {$res_x - 0.8}] $res_y VSS_b
 
 foreach {name drain} {XMn1a n3_b XMn2a n4_b XMn2b n4_b XMn1b n3_b} {
     sd $name 0 $drain
