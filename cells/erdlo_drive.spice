@@ -10,8 +10,9 @@
 XMUb qu  vbp VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica diode, W/L = 100 so that 0.5 uA is weak inversion
 XMUr qu  qu  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=100 L=1 nf=5 ad=14.5 as=14.5 pd=101.45 ps=101.45
-* Ru = 30 kOhm of res_high_po; Ru x Cu = 90 ns, as the pull-down's
-XRu qu  gu  VSS sky130_fd_pr__res_high_po w=0.35 l=29.14
+* Ru = 56 kOhm of res_high_po; with the replica's 1/gm, gu relaxes in about 0.5 us, so that it still
+* fires on the recovery from an undershoot, when qu has been dragged down with gu
+XRu qu  gu  VSS sky130_fd_pr__res_high_po w=0.35 l=60
 * Cu = 3.0 pF, about 10x MUs's gate; top plate on gu
 XCu gu VOUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 * sensor, 0.8 of the replica: idles at 0.5 uA (its drain at VBAT), under the dead zone by 1.8x
