@@ -669,3 +669,38 @@ doublet (1.349 V at 151.2 us, with VOUT at 2.109 V, and still 1.212 V when VOUT 
 1.603 V), so the amplifier goes on holding VG up; and Cline (1.4 pF from VBAT into n4) with Cc's
 n4 share has lifted the NMOS cascode's source from 0.14 to 0.83 V, which the mirror's 2 uA must
 discharge before the output can pull VG down. The row supply_step_low stays pending with its figure.
+
+## A fast VBAT rise fires the amplifier's pull-down against the pull-up
+The amplifier's pull-down senses VOUT on gq, which rests at its replica qr through Rq. On a VBAT
+ramp of slope r, gq lags qr by Rq x Cq x r, whatever capacitance gq also has to VBAT, since Cq's
+other plate is on VOUT: 135 mV at 1.5 V/us with Rq = 30 kOhm, beyond the two-unit dead zone. So
+through every 1 us step of 1.5 V the pull-down pulled VG down at its bound (dq at 1.0 V) while the
+pull-up pulled it up. Three cuts. The first ran over the corners with signoff (`signoff sim
+build/dev/erdlo.toml supplystep --corner C --at temp=-40,120 --at iload=1e-4,20e-3 --at
+cload=0,50e-12` for ss, tt and ff, on c3361aa's cells with the capacitor added); the others on a
+copy of the composed deck at ss, 120 C (20 mA, 50 pF and 0.1 mA, 0 pF) on 2fb15df's cells, with the
+change made in the copy:
+
+| Cut | Step, 20 mA, 50 pF | Step, 0.1 mA, 0 pF | Dip's return, 0.1 mA |
+|---|---|---|---|
+| as built at 2fb15df | 1.525 to 2.249 V | 1.511 to 2.164 V | 2.149 V |
+| 1 pF from VBAT onto the pull-up's sensor gate (every corner, load and capacitor) | 0.89 to 2.20 V | | up to 2.007 V |
+| 2 pF the same | 0.57 to 2.12 V | | up to 2.276 V |
+| a level pull-up: FB against vrs in a 1:16 pair, x8 into du | 1.306 to 2.216 V | 1.630 to 1.979 V | 2.098 V |
+| Rq = 7.4 kOhm in erdlo_ea | 1.577 to 1.968 V | 1.599 to 1.913 V | 1.967 V |
+
+The coupling from VBAT fired the pull-up on every rise and overshot VG at light load; the level
+pull-up idled near its dead zone and did nothing against the pull-down's 60 uA. Shortening Rq
+removes the cause, and Cq still couples a fast fall of VOUT at once: the load steps moved by at
+most 3 mV. The amplifier's layout took the shorter resistor; its ring tie had sat on the VSS
+track where the longer ring crossed it, and now has its own strap (DRC li.6 until then).
+
+## The pull-up missed the recovery from a step from no load
+With Rq shortened and the pull-up's limit at the unit's length, upstep_peak at ss_rc_low, 120 C,
+3.6 V, 0 pF from 0 mA read 107.4 mV against 100 (`signoff sim build/dev/erdlo.toml loadstep
+supplystep linestep` at 3ab207a). The 0.8 V undershoot drags the pull-up's gu down by
+0.7 V, and its replica node qu with it; when VOUT comes back, gu is back only 30 mV above qu and the
+sensor stays under its dead zone, so VG sits 6 mV under its 20 mA level for 1 us. A capacitor on qu
+made it worse (2 pF: 120 mV; it held gu lower); Ru = 15 kOhm too (120 mV). Ru = 56 kOhm keeps gu
+up through the recovery: 91.2 mV at worst over the 80 points, and the dip's return met at every
+corner (the same command at 9d3d3f6).
