@@ -259,6 +259,7 @@ def block_runs(top, load, amps, vdd, op, devices):
     params["vg_op"] = gate_for_current(column(sweep, "v-sweep"), column(sweep, "ipass"),
                                        amps + i_div + i_sink)
     block("out.sp", params, ["xsink"])
+    block("drive.sp", params, ["xdrive"])
 
     # amplifier with its bias, then alone for its noise; the servo's reach is bounded, because
     # the bias's power-good input on FB gives it a second solution with FB far below VREF
@@ -313,9 +314,33 @@ def amplifier_figures(folder):
                       "y_vout_fb": into["fb"]["vout"]}
 
 
+def drive_figures(folder):
+    """The gate drive's figures from its two AC runs (VOUT driven, then VG): the current out of VG
+    per volt at VOUT, and the admittances into VG and into VOUT."""
+    into, grids = {}, []
+    for port in ("vout", "vg"):
+        path = os.path.join(folder, f"drive_y_{port}.dat")
+        into[port] = {}
+        for pin, stem in (("vout", "iv"), ("vg", "ig")):
+            f, into[port][pin] = complex_column(path, stem)
+            grids.append(f)
+    if any(g.shape != grids[0].shape or not np.allclose(g, grids[0]) for g in grids):
+        raise BenchError("the gate drive's AC runs have different frequencies")
+    return grids[0], {"gc": -into["vout"]["vg"], "y_out": into["vg"]["vg"],
+                      "y_vout": into["vout"]["vout"]}
+
+
 def loop_figures(folders, cload):
-    """The composed loop, its feedback factor and the admittance at VOUT, on the AC runs' grid."""
+    """The composed loop, its feedback factor and the admittance at VOUT, on the AC runs' grid.
+    The gate drive is on the amplifier's side of the break at VG: its current into VG per volt
+    at VOUT adds to the amplifier's through the compensation, and its admittances to the
+    amplifier's at OUT and VOUT."""
     f, amplifier = amplifier_figures(folders["ea_loop"])
+    fv, drive = drive_figures(folders["drive"])
+    if fv.shape != f.shape or not np.allclose(fv, f):
+        raise BenchError("the amplifier's and the gate drive's AC runs differ in frequency")
+    for k in ("gc", "y_out", "y_vout"):
+        amplifier[k] = amplifier[k] + drive[k]
     spot = read_values(os.path.join(folders["out"], "pass_pi.txt"))
     pi = {n: value(spot, "pass_" + n) for n in ("gm", "gds", "cgg", "cgd", "cdd")}
     pi["cgs"] = pi["cgg"] - pi["cgd"]

@@ -3,8 +3,11 @@ erdlo design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it (findings
 R1 to R5, and cases C1 to C4). The first landing, at commit 4555cfb, was then reviewed on its
-netlists, benches and waveforms (findings D1 to D6). Every finding is one row below. The figures
-that back each row follow the table, with the run that made them.
+netlists, benches and waveforms (findings D1 to D6), and the third landing, at 4a8ed88, on its
+waveforms (findings E1 to E6). The plan of the large-signal gate drive (doc/drive.md) was reviewed
+before it was built on, by working cases through it at the worst corners (findings P1 to P9).
+Every finding is one row below. The figures that back each row follow the table, with the run
+that made them.
 
 Severity is one of three grades:
 
@@ -157,6 +160,118 @@ Findings
      - minor
      - Corrected, with the other stale figures found in the cells, block benches and documents
      - the kit's models_fet.spice; the block benches rerun at bf22117 (below)
+     - Fixed
+   * - E1
+     - supplystep: VBAT 3.6 -> 2.1 -> 3.6 V with 1 us edges at 20 mA gives 1.316 to 2.379 V at
+       tt and 1.285 to 2.600 V at ss, -40 C; a 5 us dip to 1.5 V returns to 3.02 to 3.12 V
+     - serious
+     - The pull-up of erdlo_drive takes VG back on a rise of VOUT, and Rq in erdlo_ea is
+       30 -> 7.4 kOhm so that the amplifier's pull-down no longer fires through a fast VBAT
+       rise. No clamp of VG's low swing: VG needs VBAT - 1.53 V at 2.1 V and 20 mA, ss, -40 C.
+     - benches/supplystep.sp; project rows supply_step_high, supply_step_low, dip_peak,
+       dip_settled; tests/test_post.py on tests/cases/supplystep_ok
+     - dip_peak and dip_settled met; the steps open (signoff/pending, supply_step_high,
+       supply_step_low)
+   * - E2
+     - loadstep, 20 -> 0.1 mA, ss, 120 C, 3.6 V, 0 pF: VOUT peaks at 2.291 V; the sink takes
+       3.6 mA of the step and VG rises on 7 uA
+     - serious
+     - erdlo_drive: a VOUT-coupled pull-up of VG, bounded at 80 uA and with no current at rest.
+       It fires 40 ns into the edge, after VOUT has passed 1.98 V (P1). Gain on the sink's gate
+       is not built.
+     - loadstep, vout_peak_v; project row release_peak; tests/test_post.py
+     - Open, 1.99 to 2.11 V (signoff/pending, release_peak)
+   * - E3
+     - loadstep, 0.1 -> 20 mA, ss, 120 C, 3.6 V, 50 pF: VOUT falls to 1.144 V; steps from 0 mA
+       are never run; the powerup bench's own steps are not read
+     - serious
+     - loadstep takes ilow, and rows run the steps from 0 mA; the powerup bench prints
+       load_dip_mv and load_peak_mv. The adaptive bias (the amplifier's tail and pull-down
+       scaled by a replica of the pass current) is not built.
+     - loadstep at ilow = 0 and 0.1 mA; project rows undershoot_from_0, recovery_from_0,
+       upstep_peak; powerup load_dip_mv, load_peak_mv; tests/test_post.py
+     - recovery and upstep_peak met from 0 mA; the undershoot open (signoff/pending,
+       undershoot_from_0, and the stretch row undershoot)
+   * - E5
+     - noise: the model's loop was fitted to the whole regulator's loop gain, so a loop 20 dB
+       too low moved model_err_db by at most 0.9 dB, within its 1.5 dB limit
+     - moderate
+     - The loop gain at VG is composed from block runs at the blocks' own operating points
+       (the amplifier's admittances at FB, VOUT and OUT with its compensation, the pass device
+       at the gate voltage that carries the load, the divider's two-port, the sink, the load),
+       and the noise model uses it. The bench prints it against the whole loop.
+     - noise, loop_err_db, loop_err_deg, ugf_mhz and ugf_model_mhz; project row loop_composed;
+       tests/test_model.py and tests/test_noise_bench.py
+     - Fixed
+   * - P1
+     - loadstep, ss, 120 C, 3.6 V, 0 pF: the planned pull-up first passes 1 uA 41 ns into the
+       release, when VOUT is already 2.063 V; it peaks at 28 uA, not at its bound
+     - serious
+     - None found within this path: four sizings and a capacitor from VOUT to VG (doc/failures.md)
+       leave the peak between 2.08 and 2.17 V. A path that acts within about 20 ns (du held at
+       its threshold with no current onto VG, or gain on the sink's gate) is the next step.
+     - loadstep, release_peak
+     - Open (signoff/pending, release_peak)
+   * - P2
+     - supplystep, ss, -40 C, 0 pF, 20 mA: 2.179 V on the 2.1 -> 3.6 V step, then 1.423 V;
+       the pull-up reaches only 13.4 uA
+     - serious
+     - The amplifier's pull-down fired through the rise (gq lags it by Rq x Cq x slope) and
+       pulled VG down at its bound: Rq is cut to 7.4 kOhm. Coupling VBAT onto the pull-up's
+       sensor and a level pull-up from FB were tried and dropped (doc/failures.md).
+     - supplystep, supply_step_high and supply_step_low
+     - Open, improved (signoff/pending)
+   * - P3
+     - supplystep, ss, -40 C, 0 pF: the dip's return reaches 2.003 V at 20 mA and 2.036 V at
+       0.1 mA, so the plan's reason for no clamp does not hold
+     - serious
+     - With Rq cut and Ru = 56 kOhm the return is met at every corner. No clamp, for the
+       reason in doc/drive.md.
+     - supplystep, dip_peak, dip_settled
+     - Fixed
+   * - P4
+     - loadstep from 0 mA, ss, 120 C, 3.6 V, 0 pF: undershoot 887 mV though the pull-down
+       peaks at 96 uA; the plan drops the adaptive bias without saying so
+     - serious
+     - doc/drive.md says so; the adaptive bias is not built
+     - loadstep, undershoot_from_0
+     - Open (signoff/pending, undershoot_from_0)
+   * - P5
+     - noise and ea_gain fail with "unknown subckt erdlo_drive"; settle.inc and the cell tests
+       do not know the block
+     - serious
+     - erdlo_drive is in the noise bench's cells, included by ea_gain.sp and
+       benches/blocks/light_load.sp, in settle.inc and in tests/test_cells.py
+     - noise, ea_gain; tests/test_settle.py, tests/test_cells.py
+     - Fixed
+   * - P6
+     - a block run of erdlo_drive at Ib/8, ss, 120 C: with VOUT rising at 5 V/us it passes 1 uA
+       after 282 ns and peaks at 2.2 uA; a 0.1 V/us rise fires it; entering the
+       low-quiescent range fires 0.64 pC onto VG
+     - serious for the low-quiescent rows
+     - None in this phase: the low-quiescent range is not built, and its drive is designed
+       with it (doc/drive.md)
+     - to come with the _lq rows
+     - Open (signoff/pending, drive-lq)
+   * - P7
+     - MUl (32/0.5 from a 16/4 unit) carries 7.7 to 55 uA over corners and VDS, so the bound
+       of "160 uA" spans 80 to 550 uA
+     - moderate
+     - MUl is 128/4, eight units at the unit's length: 80 uA on VG
+     - loadstep, upstep_peak and release_peak at every corner
+     - Fixed
+   * - P8
+     - the plan budgets each event on its mean current, so every event looks covered
+     - minor
+     - doc/drive.md budgets each event on VG's error and the time to 1.98 V
+     - doc/drive.md
+     - Fixed
+   * - P9
+     - the sensor rests at 0.49 to 0.55 uA, not 0.4; Cu's loading was stated backwards; the LQ
+       release's swing belonged to another corner; the netlist cited a note that did not exist
+     - minor
+     - Corrected in doc/drive.md and cells/erdlo_drive.spice
+     - the review's runs
      - Fixed
 
 Figures

@@ -30,6 +30,10 @@ Lfb fbs fbn 1e6
 Cfb fbn 0 1
 Vfb fb fbn dc 0 ac 0
 
+* Newton from the nodesets, through the servo's steep tanh, once fell into the bias's reset state
+* (vrs at 0.25 V) at ss, -40 C; gmin stepping from the same nodesets finds the running state.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
