@@ -209,29 +209,31 @@ def blocks_case(tmp_path=None, drop=None):
         with open(path, "w") as fh:
             fh.write("\n".join(" ".join(t for j, t in enumerate(ln.split()) if j != k)
                                for ln in lines) + "\n")
-    return {"ea_loop": folder, "out": folder, "div": folder}
+    return {"ea_loop": folder, "out": folder, "div": folder, "drive": folder}
 
 
 def test_composed_loop_of_the_block_runs_holds_to_the_unity_gain_frequency():
-    # tt, -40 C, 20 mA, 0 pF: the bench printed loop_err_db_hi = 0.002499, ugf_mhz_hi = 9.5016
+    # tt, -40 C, 20 mA, 0 pF: the bench printed loop_err_db_hi = 0.08472, ugf_mhz_hi = 9.3364 and
+    # ugf_model_mhz_hi = 9.2988
     f, composed, _, pi = noise.loop_figures(blocks_case(), 0.0)
     fw, whole = post.loop_gain_table(case("noise_blocks_tt_20m"), "loop_20m")
     agree = noise.loop_agreement(f, composed["loop"], np.array(whole))
-    assert agree["db"] == pytest.approx(0.002499, abs=1e-5)
-    assert agree["ugf_whole"] == pytest.approx(9.5016e6, rel=1e-4)
-    assert agree["ugf_composed"] == pytest.approx(agree["ugf_whole"], rel=1e-3)
+    assert agree["db"] == pytest.approx(0.08472, abs=1e-5)
+    assert agree["ugf_whole"] == pytest.approx(9.3364e6, rel=1e-4)
+    assert agree["ugf_composed"] == pytest.approx(9.2988e6, rel=1e-4)
+    assert agree["ugf_composed"] == pytest.approx(agree["ugf_whole"], rel=5e-3)
     assert pi["cgs"] == pytest.approx(pi["cgg"] - pi["cgd"], rel=1e-12)
 
 
 @pytest.mark.parametrize("drop", [("ea_y_vout.dat", "igr"), ("div_fb.dat", "zi"),
-                                  ("pass_pi.txt", None)])
+                                  ("drive_y_vout.dat", "igi"), ("pass_pi.txt", None)])
 def test_composed_loop_with_a_missing_reading_fails(tmp_path, drop):
     if drop[1] is None:
         shutil.copytree(case("noise_blocks_tt_20m"), tmp_path / "case")
         path = tmp_path / "case" / drop[0]
         path.write_text("\n".join(ln for ln in path.read_text().splitlines()
                                   if not ln.startswith("pass_cgd")) + "\n")
-        folders = {k: str(tmp_path / "case") for k in ("ea_loop", "out", "div")}
+        folders = {k: str(tmp_path / "case") for k in ("ea_loop", "out", "div", "drive")}
     else:
         folders = blocks_case(tmp_path, drop)
     with pytest.raises(noise.BenchError):

@@ -704,3 +704,15 @@ sensor stays under its dead zone, so VG sits 6 mV under its 20 mA level for 1 us
 made it worse (2 pF: 120 mV; it held gu lower); Ru = 15 kOhm too (120 mV). Ru = 56 kOhm keeps gu
 up through the recovery: 91.2 mV at worst over the 80 points, and the dip's return met at every
 corner (the same command at 9d3d3f6).
+
+## The gate drive passes VOUT onto VG near the loop's crossing at ff, 120 C
+With erdlo_drive in the loop, the composed loop read 1.30 dB off the whole loop at ff, 120 C,
+20 mA (loop_err_db_hi; `signoff sim build/dev/erdlo.toml noise` at 9d3d3f6 with the drive's
+figures not yet in the composition), against 0.003 dB without the drive. There the sensor rests
+near its dead zone: du sits 116 mV under VBAT, MUz is in triode at about the sensor's current, and
+du's node passes gu's swing on at about unit gain; MUo's gate-drain capacitance carries it onto VG.
+With MUo's drain moved to VBAT in a copy the error fell to 0.11 dB; with the dead zone at 1.5 or 2 uA
+it was 0.66 and 0.49 dB. The path is small against the loop (every phase margin row is met), so the
+drive stays as it is and the noise bench takes it in as a block: its current into VG per volt at
+VOUT and its admittances (benches/noise/drive.sp), 0.155 dB at worst over the corners (the same
+command at 79de06e).
