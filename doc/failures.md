@@ -716,3 +716,27 @@ it was 0.66 and 0.49 dB. The path is small against the loop (every phase margin 
 drive stays as it is and the noise bench takes it in as a block: its current into VG per volt at
 VOUT and its admittances (benches/noise/drive.sp), 0.155 dB at worst over the corners (the same
 command at 79de06e).
+
+## An adaptive bias of the pull-up: faster from 20 mA, at the cost of recovery
+To answer within about 20 ns from 20 mA, replicas of the pass device at 1/1000 (PMOS 2.6/0.5 with
+the pass device's VSG) raised the pull-up's rest (into qu), its dead zone (into du) and its limit
+(through an NMOS mirror at su) with the load, by about 20 uA at 20 mA and 20 nA at no load. Four
+cuts on loadstep at ss, 120 C, 3.6 V, 0 and 50 pF, from 0 and 0.1 mA (`signoff sim
+build/dev/erdlo.toml loadstep --corner ss --at temp=120 --at vdd=3.6 --at cload=0,50e-12 --at
+ilow=0,1e-4` on 756e247's cells with the devices added):
+
+| Cut | Dead zone | Limit | release_peak | Recovery, worst | upstep_peak |
+|---|---|---|---|---|---|
+| without | 1 uA | 8 uA | 1.987 to 2.106 V (every corner) | 2.80 us | 91.2 mV |
+| 1 | 1 uA + 2 I | 8 uA + 1 I | 2.096 to 2.104 V | 4.77 us | 103.3 mV |
+| 2 | 1 uA + 2 I | 8 uA + 4 I | 1.955 to 1.979 V | 4.90 us | 102.1 mV |
+| 3 | 1 uA + 1.5 I | 8 uA + 2 I | 1.970 to 2.008 V | 4.81 us | 102.6 mV |
+| 4 | 1 uA + 2 I | 2 uA + 4 I | 1.974 to 2.043 V | 4.62 us | 101.5 mV |
+
+(I is the replica's current, 20 uA at 20 mA.) In cut 1 the limit stayed under the dead zone and
+the path never fired. Cut 2 holds the release under 1.98 V, but the pull-up then drives VG 0.4 V
+past the pass device's off level (3.39 V at 50 pF from 0 mA), VOUT falls to 1.49 V after the
+release and rings back through the pull-up for 4.9 us, against the 5 us recovery limit; the
+up step's recovery rose from 1.9 to 3.0 us and its peak over 100 mV. The adaptive bias is not
+kept; bounding VG's rise by the pass current's fall, as D1 bounded the pull-down, is the next
+step.
