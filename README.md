@@ -18,8 +18,11 @@ error budget (doc/error-budget.md) was written first and set those sizes.
   EN ─►│ erdlo_bias  │ vbn vbp vcp vcn         │           │
        │ beta-mult.  ├──────────────►┌──────────┐ VG ┌────────────┐
        │ + start-up  │ vqfg ena enb  │ erdlo_ea │───►│ erdlo_pass │ D
-       │ + EN, qrst  │ vrs enea      │ folded   │    └────────────┘ │
-       └─────────────┘               │ cascode  │◄── Cc ── VOUT ◄───┤
+       │ + EN, qrst  │ vrs enea      │ folded   │ ▲  └────────────┘ │
+       └─────────────┘               │ cascode  │ │VG ┌───────────┐ │
+                                     │          │ └───│erdlo_drive│◄┤ VOUT
+                                     │          │     └───────────┘ │
+                                     │          │◄── Cc ── VOUT ◄───┤
   VREF ─(10k, bench)─► bias ─ vrs ──►│ + Cc     │                   │
                       │       FB ───►└──────────┘   ┌───────────┐   │
                       │       FB ◄──────────────────│ erdlo_div │◄──┤ VOUT
@@ -32,7 +35,8 @@ error budget (doc/error-budget.md) was written first and set those sizes.
 | Block | File | What it is |
 |---|---|---|
 | erdlo_bias | cells/erdlo_bias.spice | self-biased cascode beta multiplier on res_high_po, static start-up, EN Schmitt inverter, power-down switches, qrst (power-good with a release delay), the soft-started reference of the amplifier (vrs, RC = 9.6 us, bypassed once qrst falls) and the amplifier's enable, held until the bias runs (enea) |
-| erdlo_ea | cells/erdlo_ea.spice | NMOS-input folded cascode with cascode compensation split between the two output-side cascode sources (0.8 pF of cap_mim_m3_1 from VOUT into the folding node f2, 2.6 pF into the NMOS cascode's source n4), 1.4 pF from VBAT into n4 for supply steps, and a VOUT-coupled transient pull-down of VG whose current is bounded so that VG never runs ahead of the load |
+| erdlo_ea | cells/erdlo_ea.spice | NMOS-input folded cascode with cascode compensation split between the two output-side cascode sources (0.8 pF of cap_mim_m3_1 from VOUT into the folding node f2, 2.6 pF into the NMOS cascode's source n4), 1.4 pF from VBAT into n4 for supply steps, and a VOUT-coupled transient pull-down of VG whose current is bounded so that VG never runs ahead of the load, its sensor resting at its replica through 7.4 kOhm so that a fast VBAT rise does not fire it |
+| erdlo_drive | cells/erdlo_drive.spice | transient pull-up of VG: a VOUT-coupled NMOS sensor resting at its replica's level under a 1 Ib dead zone, mirrored x10 onto VG and bounded at 8 Ib (80 uA); about 1 uA at rest and no small-signal gain (doc/drive.md) |
 | erdlo_pass | cells/erdlo_pass.spice | pfet_g5v0d10v5, L = 0.5 um, 2628 um (the slow corner's need plus 30 %) |
 | erdlo_div | cells/erdlo_div.spice | res_high_po divider of three identical 150 kOhm units (1:2), each eight 80 um segments in series, interleaved with dummies, a feed-forward MIM (1 pF) and a lag MIM from FB to VSS (6 pF, six units of 1 pF) |
 | erdlo_sink | cells/erdlo_sink.spice | quasi-floating-gate NMOS sink for the 20 to 0.1 mA step, its gate reset by qrst through 300 kOhm, and the output pull-down in shutdown; its idle is the regulator's minimum load |
