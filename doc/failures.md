@@ -740,3 +740,13 @@ release and rings back through the pull-up for 4.9 us, against the 5 us recovery
 up step's recovery rose from 1.9 to 3.0 us and its peak over 100 mV. The adaptive bias is not
 kept; bounding VG's rise by the pass current's fall, as D1 bounded the pull-down, is the next
 step.
+
+## The pull-up's bound halved
+To see whether the pull-up's 80 uA bound drives VG past its target after a VBAT step (VOUT at
+1.38 to 1.62 V after the 2.1 -> 3.6 V step at 25 of the 80 points), the limit MUl was halved to
+four units (`signoff sim build/dev/erdlo.toml supplystep loadstep` on 9d3d3f6's cells with
+MUl = 64/4). Every row moved the wrong way: supply_step_low 1.379 V at worst (25 points out),
+supply_step_high 2.042 V (12 out), dip_peak 1.984 V (2 out, none before), upstep_peak 107.3 mV
+(4 out), release_peak 2.026 to 2.135 V. The bound stays at eight units. The dip after the step
+comes from the pull-up's slow relaxation (gu keeps VG rising for about 0.5 us after VOUT stops
+rising) together with FB's lag, not from its size.
