@@ -256,6 +256,43 @@ def supplystep(folder):
     return out, missing
 
 
+IQ_FROM = 145e-6      # s, after a start: the quiescent window opens (the iq bench's)
+IQ_TO = 195e-6        # s, after a start: the quiescent window closes
+# meters of the iq_blocks bench, in print order: supply side, then output side
+IQ_METERS = (("ibias_ua", "i(vm_bias)"), ("iea_ua", "i(vm_ea)"), ("ipass_ua", "i(vm_pass)"),
+             ("idiv_ua", "i(vm_div)"), ("isink_ua", "i(vm_sink)"))
+
+
+def iq_blocks(folder):
+    """Quiescent-current bench by block: VBAT ramps with EN following it, then EN falls and rises
+    again, at no load. For each start in time order (the ramp, counted from VBAT reaching its
+    final value, then the EN restart, from its rising edge) the mean over 145 to 195 us after it
+    of each block's current: the bias, the amplifier and the pass device from VBAT, the divider
+    and the sink from VOUT; irest_ua, the pass device's current that neither the divider nor the
+    sink takes; itotal_ua, VBAT's current; vout_v."""
+    names = ["time", "v(vbat)", "v(en_src)", "v(vout)", "i(vbat)"] + [m for _, m in IQ_METERS]
+    t, vbat, en, vout, isup, *meters = _columns(folder, "iq_blocks.dat", *names)
+    t_ramp = meas.first_reach(t, vbat, max(vbat) * (1 - 1e-6))
+    en_up = meas.crossings(t, en, max(en) / 2, "up")
+    en_dn = meas.crossings(t, en, max(en) / 2, "down")
+    if len(en_up) != 2 or len(en_dn) != 1 or not en_up[0] <= t_ramp < en_dn[0] < en_up[1]:
+        raise MeasureError(f"expected the ramp, then EN down and up: ramp ends {t_ramp}, "
+                           f"EN up {en_up}, down {en_dn}")
+    windows = [(t_ramp + IQ_FROM, t_ramp + IQ_TO), (en_up[1] + IQ_FROM, en_up[1] + IQ_TO)]
+    if windows[0][1] > en_dn[0] or windows[1][1] > t[-1]:
+        raise MeasureError(f"a quiescent window {windows} does not end before the next event")
+    out = []
+    for a, b in windows:
+        figs = {name: meas.mean(t, i, a, b) * 1e6 for (name, _), i in zip(IQ_METERS, meters)}
+        out += [f"{name} = {value:.6g}" for name, value in figs.items()]
+        rest = figs["ipass_ua"] - figs["idiv_ua"] - figs["isink_ua"]
+        out.append(f"irest_ua = {rest:.6g}")
+        # VBAT's current flows out of its + terminal
+        out.append(f"itotal_ua = {-meas.mean(t, isup, a, b) * 1e6:.6g}")
+        out.append(f"vout_v = {meas.mean(t, vout, a, b):.6g}")
+    return out, []
+
+
 PLATEAU_MIN = 10e-6   # s, the shortest span of constant load and VBAT that the dc bench holds
 DC_AVG = 2e-6         # s, the settled value: mean over a plateau's last 2 us
 
@@ -356,8 +393,7 @@ def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
 
 
 BENCHES = {"powerup": powerup, "loadstep": loadstep, "linestep": linestep,
-    "supplystep": supplystep, "dc": dc,
-           "stability": stability}
+           "supplystep": supplystep, "dc": dc, "stability": stability, "iq_blocks": iq_blocks}
 
 
 def main(argv):
