@@ -263,6 +263,16 @@ IQ_METERS = (("ibias_ua", "i(vm_bias)"), ("iea_ua", "i(vm_ea)"), ("ipass_ua", "i
              ("idiv_ua", "i(vm_div)"), ("isink_ua", "i(vm_sink)"))
 
 
+def average(t, v, t_from, t_to):
+    """Time average of v's linear interpolation over [t_from, t_to], the ends interpolated, so
+    that the figure does not hang on where the samples fall; fails outside the record."""
+    a, b = meas.value_at(t, v, t_from), meas.value_at(t, v, t_to)
+    pts = [(t_from, a)] + [(x, y) for x, y in zip(t, v) if t_from < x < t_to] + [(t_to, b)]
+    if not t_from < t_to:
+        raise MeasureError(f"empty window [{t_from}, {t_to}]")
+    return sum((q[0] - p[0]) * (p[1] + q[1]) / 2 for p, q in zip(pts, pts[1:])) / (t_to - t_from)
+
+
 def iq_blocks(folder):
     """Quiescent-current bench by block: VBAT ramps with EN following it, then EN falls and rises
     again, at no load. For each start in time order (the ramp, counted from VBAT reaching its
@@ -279,17 +289,17 @@ def iq_blocks(folder):
         raise MeasureError(f"expected the ramp, then EN down and up: ramp ends {t_ramp}, "
                            f"EN up {en_up}, down {en_dn}")
     windows = [(t_ramp + IQ_FROM, t_ramp + IQ_TO), (en_up[1] + IQ_FROM, en_up[1] + IQ_TO)]
-    if windows[0][1] > en_dn[0] or windows[1][1] > t[-1]:
-        raise MeasureError(f"a quiescent window {windows} does not end before the next event")
+    if windows[0][1] > en_dn[0]:
+        raise MeasureError(f"the window after the ramp {windows[0]} runs past EN's fall")
     out = []
     for a, b in windows:
-        figs = {name: meas.mean(t, i, a, b) * 1e6 for (name, _), i in zip(IQ_METERS, meters)}
+        figs = {name: average(t, i, a, b) * 1e6 for (name, _), i in zip(IQ_METERS, meters)}
         out += [f"{name} = {value:.6g}" for name, value in figs.items()]
         rest = figs["ipass_ua"] - figs["idiv_ua"] - figs["isink_ua"]
         out.append(f"irest_ua = {rest:.6g}")
         # VBAT's current flows out of its + terminal
-        out.append(f"itotal_ua = {-meas.mean(t, isup, a, b) * 1e6:.6g}")
-        out.append(f"vout_v = {meas.mean(t, vout, a, b):.6g}")
+        out.append(f"itotal_ua = {-average(t, isup, a, b) * 1e6:.6g}")
+        out.append(f"vout_v = {average(t, vout, a, b):.6g}")
     return out, []
 
 

@@ -31,7 +31,8 @@ def test_cases_are_what_the_generator_writes(tmp_path):
     shutil.copytree(CASES, copy)
     subprocess.run([sys.executable, str(copy / "make_cases.py")], check=True, timeout=60)
     for folder in ("powerup_ok", "loadstep_ok", "loadstep_rise", "loadstep_rise_late", "linestep_ok",
-                   "linestep_ringing", "dc_fall", "dc_rise", "stability_ok"):
+                   "linestep_ringing", "dc_fall", "dc_rise", "stability_ok", "iq_blocks_ok",
+                   "iq_blocks_en_high"):
         for name in os.listdir(os.path.join(CASES, folder)):
             with open(os.path.join(CASES, folder, name)) as a, open(copy / folder / name) as b:
                 assert a.read() == b.read(), f"{folder}/{name} differs from make_cases.py's output"
@@ -251,7 +252,77 @@ def test_known_loop_in_ngspice(tmp_path):
     assert 89 < f["pm_deg"][0] < 91
 
 
-@pytest.mark.parametrize("bench", ["powerup", "loadstep", "linestep", "dc", "stability"])
+IQ_NAMES = ["ibias_ua", "iea_ua", "ipass_ua", "idiv_ua", "isink_ua", "irest_ua", "itotal_ua", "vout_v"]
+IQ_HIGH = [7, 11, 34.5, 4, 30, 0.5, 52.5]     # bias, amplifier, pass, divider, sink, rest, total
+IQ_LOW = [7.5, 11.5, 21, 4, 17, 0, 40]
+
+
+@pytest.mark.parametrize("folder, first, second", [
+    ("iq_blocks_ok", IQ_HIGH + [1.80], IQ_LOW + [1.79]),
+    ("iq_blocks_en_high", IQ_LOW + [1.80], IQ_HIGH + [1.79]),
+])
+def test_iq_blocks_figures_belong_to_their_start(folder, first, second):
+    # the ramp's window first, then the restart's, in both orders; the sink falls from 40 to 20 uA
+    # across the ramp's window (mean 30, or 27 to 7 for a mean of 17), and the 5 mA before each
+    # window lies outside it
+    rc, f, _ = run_post("iq_blocks", os.path.join(CASES, folder))
+    assert rc == 0
+    for k, name in enumerate(IQ_NAMES):
+        assert f[name] == [pytest.approx(first[k], abs=1e-3), pytest.approx(second[k], abs=1e-3)], name
+
+
+def _iq_blocks_rewritten(tmp_path, keep_row, keep_column):
+    lines = open(os.path.join(CASES, "iq_blocks_ok", "iq_blocks.dat")).read().splitlines()
+    out = []
+    for k, ln in enumerate(lines):
+        cols = ln.split()
+        if keep_row(k, cols):
+            out.append(" " + " ".join(c for j, c in enumerate(cols) if keep_column(j)))
+    (tmp_path / "iq_blocks.dat").write_text("\n".join(out) + "\n")
+    return run_post("iq_blocks", str(tmp_path))
+
+
+def test_iq_blocks_without_the_sink_meter_fails(tmp_path):
+    rc, f, text = _iq_blocks_rewritten(tmp_path, lambda k, c: True, lambda j: j != 9)
+    assert (rc, f) == (1, {})
+    assert "no column i(vm_sink)" in text
+
+
+def test_iq_blocks_without_the_restart_fails(tmp_path):
+    # the record cut before EN rises again: no second start, exit 1 and no figure
+    rc, f, text = _iq_blocks_rewritten(tmp_path, lambda k, c: k == 0 or float(c[0]) <= 1250e-6,
+                                       lambda j: True)
+    assert (rc, f) == (1, {})
+    assert "expected the ramp, then EN down and up" in text
+
+
+def test_iq_blocks_ending_inside_a_window_fails(tmp_path):
+    rc, f, text = _iq_blocks_rewritten(tmp_path, lambda k, c: k == 0 or float(c[0]) <= 1480e-6,
+                                       lambda j: True)
+    assert (rc, f) == (1, {})
+    assert "outside the record" in text
+
+
+def test_iq_blocks_window_past_en_fall_fails(tmp_path):
+    # EN brought down at 1.18 ms, inside the ramp's window
+    lines = open(os.path.join(CASES, "iq_blocks_ok", "iq_blocks.dat")).read().splitlines()
+    out = [lines[0]]
+    for ln in lines[1:]:
+        cols = ln.split()
+        if 1180e-6 <= float(cols[0]) <= 1300e-6:
+            cols[2] = f"{0.0:.12e}"
+        out.append(" " + " ".join(cols))
+    (tmp_path / "iq_blocks.dat").write_text("\n".join(out) + "\n")
+    rc, f, text = run_post("iq_blocks", str(tmp_path))
+    assert (rc, f) == (1, {})
+    assert "runs past EN's fall" in text
+
+
+def test_iq_blocks_garbled_record_fails(tmp_path):
+    assert _cut_row_and_run(tmp_path, "iq_blocks", "iq_blocks_ok", 700, 6) == (1, {})
+
+
+@pytest.mark.parametrize("bench", ["powerup", "loadstep", "linestep", "dc", "stability", "iq_blocks"])
 def test_missing_files_fail(bench, tmp_path):
     rc, f, _ = run_post(bench, str(tmp_path))
     assert rc == 1
