@@ -319,7 +319,7 @@ def test_iq_blocks_window_past_en_fall_fails(tmp_path):
 
 
 def test_iq_blocks_garbled_record_fails(tmp_path):
-    assert _cut_row_and_run(tmp_path, "iq_blocks", "iq_blocks_ok", 700, 6) == (1, {})
+    assert _cut_row_and_run(tmp_path, "iq_blocks", "iq_blocks_ok", 200, 6) == (1, {})
 
 
 @pytest.mark.parametrize("bench", ["powerup", "loadstep", "linestep", "dc", "stability", "iq_blocks"])

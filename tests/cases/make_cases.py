@@ -201,7 +201,7 @@ def iq_blocks(folder, ramp, restart):
 
     corners = [p[0] for w in (vbat, en, vout, spike) for p in w] + [1145 * u, 1195 * u]
     rows = []
-    for t in grid(corners, 1 * u):
+    for t in grid(corners, 5 * u):
         i = {name: level(name, t) * 1e-6 for name in ramp}
         total = i["bias"] + i["ea"] + i["pass"]
         rows.append((t, pwl(vbat, t), pwl(en, t), pwl(vout, t), -total, i["bias"], i["ea"],
