@@ -1,13 +1,15 @@
 .subckt erdlo_sink VOUT VSS vqfg enb qrst ena
 
 * SINK DEVICE
-* four replica fingers, L = 0.5
-* The idle of 15 to 19 uA is intended. It is the regulator's minimum load, and its gm through Cs
-* damps the output pole at no load.
-XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=4 ad=58 as=58 pd=401.16 ps=401.16
+* three replica fingers, L = 0.5
+* Its idle (8 to 21 uA over the corners, 12.7 at tt) is the regulator's minimum load, and its gm
+* through Cs damps the output pole at light load. Three fingers are the fewest that keep the phase
+* margin near 48 deg at ss, -40 C, 3.6 V, 50 pF and the minimum load at ff, 120 C, 3.6 V above
+* twice the pass device's leakage.
+XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=300 L=0.5 nf=3 ad=43.5 as=43.5 pd=300.87 ps=300.87
 
 * COUPLING CAPACITOR
-* 5 pF, 9x the gate
+* 5 pF, 12x the gate
 * top plate on g
 XCs   g    VOUT sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
@@ -29,9 +31,11 @@ XMsw  gs   qrst vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=
 * The pseudo-resistor passes only femtoamperes near zero bias, so Mr1 and Mr2 hold g at vqfg after
 * qrst falls. Their gates are on ena rather than VOUT, because VOUT is below their threshold after
 * a slow VBAT ramp at ss, -40 C.
-* minimum width, longest L
-XMr1  g    ena  rm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMr2  rm   ena  vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Minimum width, L = 10. VBAT below about 1.9 V leaves the reset switch too weak to hold g
+* against VOUT's rise, so after a slow VBAT ramp at ss, -40 C g starts high, and this path brings it
+* back within about 100 us of the ramp's end.
+XMr1  g    ena  rm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMr2  rm   ena  vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SHUTDOWN PULL-DOWN
 * weak pull-down, W/L = 1/4
