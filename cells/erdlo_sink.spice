@@ -3,9 +3,8 @@
 * SINK DEVICE
 * three replica fingers, L = 0.5
 * Its idle (8 to 21 uA over the corners, 12.7 at tt) is the regulator's minimum load, and its gm
-* through Cs damps the output pole at light load. Three fingers are the fewest that keep the phase
-* margin near 48 deg at ss, -40 C, 3.6 V, 50 pF and the minimum load at ff, 120 C, 3.6 V above
-* twice the pass device's leakage.
+* through Cs damps the output pole at light load. With 50 pF the phase margin is 47.8 deg at
+* 0.2 mA and 41.5 deg at no load at worst, and each finger less takes about 2 and 6 deg more.
 XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=300 L=0.5 nf=3 ad=43.5 as=43.5 pd=300.87 ps=300.87
 
 * COUPLING CAPACITOR
