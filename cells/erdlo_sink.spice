@@ -3,8 +3,8 @@
 * SINK DEVICE
 * three replica fingers, L = 0.5
 * Its idle (8 to 21 uA over the corners, 12.7 at tt) is the regulator's minimum load, and its gm
-* through Cs damps the output pole at light load. With 50 pF the phase margin is 47.8 deg at
-* 0.2 mA and 41.5 deg at no load at worst, and each finger less takes about 2 and 6 deg more.
+* through Cs damps the output pole at light load. With 50 pF the phase margin is 47.7 deg at
+* 0.2 mA and 45.0 deg at no load at worst, and each finger less takes about 2 and 6 deg more.
 XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=300 L=0.5 nf=3 ad=43.5 as=43.5 pd=300.87 ps=300.87
 
 * COUPLING CAPACITOR
@@ -27,14 +27,12 @@ XRs   g    gs   VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XMsw  gs   qrst vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DC PATH
-* The pseudo-resistor passes only femtoamperes near zero bias, so Mr1 and Mr2 hold g at vqfg after
-* qrst falls. Their gates are on ena rather than VOUT, because VOUT is below their threshold after
-* a slow VBAT ramp at ss, -40 C.
-* Minimum width, L = 10. VBAT below about 1.9 V leaves the reset switch too weak to hold g
-* against VOUT's rise, so after a slow VBAT ramp at ss, -40 C g starts high, and this path brings it
-* back within about 100 us of the ramp's end.
-XMr1  g    ena  rm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMr2  rm   ena  vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pseudo-resistor passes only femtoamperes near zero bias, so Rdc holds g at vqfg after qrst
+* falls. It is a resistor, because while VBAT is below about 1.9 V (a slow ramp at ss, -40 C) the
+* reset switch and any device gated from VBAT are nearly off, and g followed VOUT up.
+* The cell's ena pin is not used inside.
+* 2 MOhm, Cs x Rdc = 10 us: g keeps a VOUT step's rise for a few us
+XRdc  g    vqfg VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 
 * SHUTDOWN PULL-DOWN
 * weak pull-down, W/L = 1/4
