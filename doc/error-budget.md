@@ -82,7 +82,7 @@ inside the whole budget below.
 | 6 | Load, 0 to 20 mA | VG moves about 0.7 V, and the output moves 0.7 V / A_ea x 1.5 | A_ea of 66 dB (2000) at ss, -40 C gives 0.5 mV | 1 mV |
 | 7 | Line, 2.1 to 3.6 V | the amplifier's output is referred to VBAT through its PMOS sources and cascodes, and the residual moves VG - VBAT | output stage referred to VBAT, gain | 1.5 mV |
 | 8 | Divider temperature and voltage coefficient | a ratio of identical units at the same body bias, so the coefficients cancel to their mismatch | identical units of one width on one substrate, dummies at both ends | 1 mV |
-| 9 | Leakage at 120 C | the pass device's off-current at the amplifier's highest VG, and junction leakage, must flow into the minimum load | pass device sized to the slow corner's need plus 30 % and no larger; a minimum load of about 20 uA (divider 4 uA plus the sink's idle of 15 to 19 uA) | 2 mV |
+| 9 | Leakage at 120 C | the pass device's off-current at the amplifier's highest VG, and junction leakage, must flow into the minimum load | pass device sized to the slow corner's need plus 30 % and no larger; a minimum load of 12 to 25 uA over the corners (divider 4 uA plus the sink's idle of 8 to 21 uA) | 2 mV |
 | | Systematic total | | | 8.5 mV |
 
 ## Whole
@@ -105,3 +105,57 @@ The noise bench's block runs (make test in .ci/run at 5749dc0, every corner, -40
 regulator, and the model is within 0.005 dB of it. From 10 Hz to 100 kHz the model integrates to
 25 to 40 uVrms against the 150 uVrms stretch row (25 to 40 uVrms on the transistors). The model's
 output sigma at the same points is 1.81 to 1.95 mV, beside the budget's random total of 1.89 mV.
+
+## Quiescent current
+
+The quiescent current is budgeted by block, and the iq_blocks bench (benches/iq_blocks.sp)
+measures it. The bench restates erdlo_loop with a 0 V meter on each block's supply pin, ramps VBAT
+in 1 ms with EN following it, then takes EN low for 100 us and high again, at no load. Each block's
+current is averaged from 145 to 195 us after each start, the window of the iq row. The bias, the
+amplifier and the pass device are metered at VBAT, and the divider and the sink at VOUT. At no load
+the pass device carries only what the divider and the sink take. What it passes beyond them
+(irest_ua) is below 0.004 uA in every run below, so the pass device adds no drain of its own, and
+the total is bias, amplifier, sink and divider.
+
+The sink's idle is the regulator's minimum load and damps the output pole at light load (cells/erdlo_sink.spice).
+It was cut from four replica fingers to three, and its gate's DC path became a 2 MOhm resistor
+(doc/failures.md). The figures in uA, after the EN start unless the column says otherwise:
+
+| Block | tt, 27 C, 3.6 V | tt, 27 C, 2.1 V | ff, 120 C, 3.6 V | ss, -40 C, 2.1 V, after the 1 ms ramp | ss, -40 C, 2.1 V | ss_rc_low, -40 C, 2.1 V, after the 1 ms ramp |
+|---|---|---|---|---|---|---|
+| Bias (erdlo_bias) | 7.67 | 7.12 | 10.79 | 5.07 | 5.07 | 6.85 |
+| Amplifier (erdlo_ea) | 11.38 | 11.31 | 16.47 | 7.97 | 7.97 | 10.86 |
+| Sink idle (erdlo_sink) | 12.74 | 12.46 | 20.49 | 8.09 | 8.09 | 10.85 |
+| Divider (erdlo_div) | 4.01 | 4.01 | 4.42 | 3.65 | 3.65 | 4.88 |
+| Pass device (the sink and the divider) | 16.75 | 16.47 | 24.91 | 11.75 | 11.75 | 15.72 |
+| Total from VBAT | 35.80 | 34.90 | 52.17 | 24.79 | 24.80 | 33.43 |
+
+The same bench on the cells before the cut (four fingers, a DC path of two nfets gated from ena):
+
+| Block | tt, 27 C, 3.6 V | ff, 120 C, 3.6 V | ss, -40 C, 2.1 V, after the 1 ms ramp | ss, -40 C, 2.1 V | ss_rc_low, -40 C, 2.1 V, after the 1 ms ramp |
+|---|---|---|---|---|---|
+| Bias (erdlo_bias) | 7.67 | 10.79 | 5.07 | 5.07 | 6.85 |
+| Amplifier (erdlo_ea) | 11.38 | 16.48 | 7.97 | 7.97 | 10.86 |
+| Sink (erdlo_sink) | 16.98 | 27.31 | 29.02 | 10.97 | 144.69 |
+| Divider (erdlo_div) | 4.01 | 4.42 | 3.65 | 3.65 | 4.88 |
+| Total from VBAT | 40.04 | 59.01 | 45.72 | 27.67 | 167.28 |
+
+Runs: `signoff sim signoff/erdlo.toml iq_blocks --corner C --at temp=T --at vdd=V` for each
+column (`--corner ss_rc_low --at vdd=2.1` for the last), at 8ad745f for the first table and at
+55f84f9 for the second. The amplifier and the divider are their extracted netlists, the rest
+schematic. At tt and ff the ramp's figures equal the EN start's to 0.01 uA.
+
+After a slow ramp at ss, -40 C the sink used to carry its extra current for hundreds of
+microseconds, because the reset switch cannot hold its gate while VBAT is below about 1.9 V and
+VOUT is already up. With the resistor the gate is back at vqfg before the ramp ends, and the sink
+takes 8.1 uA in the window as it does after the EN start. During the ramp itself the sink still
+takes up to 26 mA when VOUT is first captured at VBAT = 1.62 V, below the input range. It stays
+above 1 mA for 31 us and is under 20 uA again by VBAT = 1.75 V. Before the change it peaked at
+42 mA and stayed above 20 uA until 186 us after the ramp's end (the waveforms of the two tables'
+ss runs at 2.1 V).
+
+The goal is 30 uA at tt, against the locked limit of 50 uA, and the regulator is at 35.8 uA. The
+sink cannot give more. Each finger less costs about 2 deg of the phase_margin row at 0.2 mA and
+6 deg at no load (doc/failures.md), and the no-load margin is 45.0 deg at worst now. The bias
+(7.7 uA against the plan's 4 uA) and the amplifier (11.4 uA) hold the rest.
+
