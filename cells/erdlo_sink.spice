@@ -1,14 +1,14 @@
 .subckt erdlo_sink VOUT VSS vqfg enb qrst ena
 
 * SINK DEVICE
-* three replica fingers, L = 0.5
-* Its idle (8 to 21 uA over the corners, 12.7 at tt) is the regulator's minimum load, and its gm
-* through Cs damps the output pole at light load. With 50 pF the phase margin is 47.7 deg at
-* 0.2 mA and 45.0 deg at no load at worst, and each finger less takes about 2 and 6 deg more.
-XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=300 L=0.5 nf=3 ad=43.5 as=43.5 pd=300.87 ps=300.87
+* four replica fingers, L = 0.5
+* Its idle (11 to 27 uA over the corners, 17.0 at tt) is the regulator's minimum load, and its gm
+* through Cs damps the output pole at light load. Three fingers took the phase margin at no load
+* to 45 deg and VOUT's peak on a 1 us supply ramp to 1.99 V.
+XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=4 ad=58 as=58 pd=401.16 ps=401.16
 
 * COUPLING CAPACITOR
-* 5 pF, 12x the gate
+* 5 pF, 9x the gate
 * top plate on g
 XCs   g    VOUT sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
