@@ -35,7 +35,7 @@ error budget (doc/error-budget.md) was written first and set those sizes.
 | erdlo_ea | cells/erdlo_ea.spice | NMOS-input folded cascode with cascode compensation split between the two output-side cascode sources (0.8 pF of cap_mim_m3_1 from VOUT into the folding node f2, 2.6 pF into the NMOS cascode's source n4), 1.4 pF from VBAT into n4 for supply steps, and a VOUT-coupled transient pull-down of VG whose current is bounded so that VG never runs ahead of the load |
 | erdlo_pass | cells/erdlo_pass.spice | pfet_g5v0d10v5, L = 0.5 um, 2628 um (the slow corner's need plus 30 %) |
 | erdlo_div | cells/erdlo_div.spice | res_high_po divider of three identical 150 kOhm units (1:2), each eight 80 um segments in series, interleaved with dummies, a feed-forward MIM (1 pF) and a lag MIM from FB to VSS (6 pF, six units of 1 pF) |
-| erdlo_sink | cells/erdlo_sink.spice | quasi-floating-gate NMOS sink for the 20 to 0.1 mA step (three replica fingers), its gate reset by qrst through 300 kOhm and held at vqfg through 2 MOhm, and the output pull-down in shutdown; its idle is the regulator's minimum load |
+| erdlo_sink | cells/erdlo_sink.spice | quasi-floating-gate NMOS sink for the 20 to 0.1 mA step (four replica fingers), its gate reset by qrst through 300 kOhm and held at vqfg through 2 MOhm, and the output pull-down in shutdown; its idle is the regulator's minimum load |
 | erdlo (top) | cells/erdlo.spice | the blocks wired, with estimated wire loads for the blocks that stay schematic, one group a block |
 
 Block figures at tt, 27 C, 3.0 V, from the block benches run as `make blocks` runs them, at
@@ -46,7 +46,7 @@ bf22117 (the ss and ff figures with a kit.spice of that corner):
 | Bias current Ib | 0.996 uA | benches/blocks/bias_tb.sp |
 | vrs at 0.98 x VREF after EN | 40.1 us | benches/blocks/bias_softstart_tb.sp |
 | qrst release after FB is good | 4.28 us | benches/blocks/bias_pg_tb.sp |
-| Sink idle at 1.8 V | 12.3 uA (at 8ad745f, three fingers; 16.4 uA with four at bf22117) | benches/blocks/out_sink_step.sp |
+| Sink idle at 1.8 V | 16.4 uA (14.8 at ss, -40 C, 2.1 V; 18.8 at ff, 120 C, 3.6 V) | benches/blocks/out_sink_step.sp |
 | Divider ratio and resistance | 0.666667, 449.3 kOhm | benches/blocks/out_div.sp |
 
 The amplifier's net current out of VG peaks at 34.0 to 51.7 uA on the 0.1 to 20 mA step

@@ -82,7 +82,7 @@ inside the whole budget below.
 | 6 | Load, 0 to 20 mA | VG moves about 0.7 V, and the output moves 0.7 V / A_ea x 1.5 | A_ea of 66 dB (2000) at ss, -40 C gives 0.5 mV | 1 mV |
 | 7 | Line, 2.1 to 3.6 V | the amplifier's output is referred to VBAT through its PMOS sources and cascodes, and the residual moves VG - VBAT | output stage referred to VBAT, gain | 1.5 mV |
 | 8 | Divider temperature and voltage coefficient | a ratio of identical units at the same body bias, so the coefficients cancel to their mismatch | identical units of one width on one substrate, dummies at both ends | 1 mV |
-| 9 | Leakage at 120 C | the pass device's off-current at the amplifier's highest VG, and junction leakage, must flow into the minimum load | pass device sized to the slow corner's need plus 30 % and no larger; a minimum load of 12 to 25 uA over the corners (divider 4 uA plus the sink's idle of 8 to 21 uA) | 2 mV |
+| 9 | Leakage at 120 C | the pass device's off-current at the amplifier's highest VG, and junction leakage, must flow into the minimum load | pass device sized to the slow corner's need plus 30 % and no larger; a minimum load of 14 to 32 uA over the corners (divider 4 uA plus the sink's idle of 11 to 27 uA) | 2 mV |
 | | Systematic total | | | 8.5 mV |
 
 ## Whole
@@ -117,45 +117,34 @@ the pass device carries only what the divider and the sink take. What it passes 
 (irest_ua) is below 0.004 uA in every run below, so the pass device adds no drain of its own, and
 the total is bias, amplifier, sink and divider.
 
-The sink's idle is the regulator's minimum load and damps the output pole at light load (cells/erdlo_sink.spice).
-It was cut from four replica fingers to three, and its gate's DC path became a 2 MOhm resistor
-(doc/failures.md). The figures in uA, after the EN start unless the column says otherwise:
+The figures in uA, after the EN start unless the column says otherwise:
 
 | Block | tt, 27 C, 3.6 V | tt, 27 C, 2.1 V | ff, 120 C, 3.6 V | ss, -40 C, 2.1 V, after the 1 ms ramp | ss, -40 C, 2.1 V | ss_rc_low, -40 C, 2.1 V, after the 1 ms ramp |
 |---|---|---|---|---|---|---|
 | Bias (erdlo_bias) | 7.67 | 7.12 | 10.79 | 5.07 | 5.07 | 6.85 |
-| Amplifier (erdlo_ea) | 11.38 | 11.31 | 16.47 | 7.97 | 7.97 | 10.86 |
-| Sink idle (erdlo_sink) | 12.74 | 12.46 | 20.49 | 8.09 | 8.09 | 10.85 |
+| Amplifier (erdlo_ea) | 11.38 | 11.31 | 16.48 | 7.97 | 7.97 | 10.86 |
+| Sink idle (erdlo_sink) | 16.98 | 16.61 | 27.31 | 10.79 | 10.80 | 14.46 |
 | Divider (erdlo_div) | 4.01 | 4.01 | 4.42 | 3.65 | 3.65 | 4.88 |
-| Pass device (the sink and the divider) | 16.75 | 16.47 | 24.91 | 11.75 | 11.75 | 15.72 |
-| Total from VBAT | 35.80 | 34.90 | 52.17 | 24.79 | 24.80 | 33.43 |
-
-The same bench on the cells before the cut (four fingers, a DC path of two nfets gated from ena):
-
-| Block | tt, 27 C, 3.6 V | ff, 120 C, 3.6 V | ss, -40 C, 2.1 V, after the 1 ms ramp | ss, -40 C, 2.1 V | ss_rc_low, -40 C, 2.1 V, after the 1 ms ramp |
-|---|---|---|---|---|---|
-| Bias (erdlo_bias) | 7.67 | 10.79 | 5.07 | 5.07 | 6.85 |
-| Amplifier (erdlo_ea) | 11.38 | 16.48 | 7.97 | 7.97 | 10.86 |
-| Sink (erdlo_sink) | 16.98 | 27.31 | 29.02 | 10.97 | 144.69 |
-| Divider (erdlo_div) | 4.01 | 4.42 | 3.65 | 3.65 | 4.88 |
-| Total from VBAT | 40.04 | 59.01 | 45.72 | 27.67 | 167.28 |
+| Pass device (the sink and the divider) | 20.99 | 20.62 | 31.73 | 14.45 | 14.45 | 19.34 |
+| Total from VBAT | 40.04 | 39.06 | 59.00 | 27.49 | 27.50 | 37.05 |
 
 Runs: `signoff sim signoff/erdlo.toml iq_blocks --corner C --at temp=T --at vdd=V` for each
-column (`--corner ss_rc_low --at vdd=2.1` for the last), at 8ad745f for the first table and at
-55f84f9 for the second. The amplifier and the divider are their extracted netlists, the rest
-schematic. At tt and ff the ramp's figures equal the EN start's to 0.01 uA.
+column (`--corner ss_rc_low --at vdd=2.1` for the last) at dabf4c0. The amplifier and the divider
+are their extracted netlists, the rest schematic. At tt and ff the ramp's figures equal the EN
+start's to 0.01 uA.
 
-After a slow ramp at ss, -40 C the sink used to carry its extra current for hundreds of
-microseconds, because the reset switch cannot hold its gate while VBAT is below about 1.9 V and
-VOUT is already up. With the resistor the gate is back at vqfg before the ramp ends, and the sink
-takes 8.1 uA in the window as it does after the EN start. During the ramp itself the sink still
-takes up to 26 mA when VOUT is first captured at VBAT = 1.62 V, below the input range. It stays
-above 1 mA for 31 us and is under 20 uA again by VBAT = 1.75 V. Before the change it peaked at
-42 mA and stayed above 20 uA until 186 us after the ramp's end (the waveforms of the two tables'
-ss runs at 2.1 V).
+Before dabf4c0 the sink's gate was held by two nfets gated from ena, and a slow ramp left the sink
+carrying extra current for hundreds of microseconds. The same bench at 55f84f9 read, after the
+1 ms ramp, 29.0 uA in the sink and 45.7 uA in all at ss, -40 C, 2.1 V, and 144.7 uA and 167.3 uA
+at ss_rc_low, -40 C, 2.1 V. Every other figure was within 0.2 uA of the table. The reset switch
+cannot hold the gate while VBAT is below about 1.9 V and VOUT is already up, and a 2 MOhm resistor
+from vqfg now does (doc/failures.md). During the ramp itself the sink still takes up to 29 mA when
+VOUT is first captured at VBAT = 1.62 V, below the input range. It stays above 1 mA for 34 us and
+is under 20 uA again by VBAT = 1.78 V, where before it peaked at 42 mA and stayed above 20 uA until
+186 us after the ramp's end (the waveforms of the ss runs at 2.1 V).
 
-The goal is 30 uA at tt, against the locked limit of 50 uA, and the regulator is at 35.8 uA. The
-sink cannot give more. Each finger less costs about 2 deg of the phase_margin row at 0.2 mA and
-6 deg at no load (doc/failures.md), and the no-load margin is 45.0 deg at worst now. The bias
-(7.7 uA against the plan's 4 uA) and the amplifier (11.4 uA) hold the rest.
-
+The goal is 30 uA at tt, against the locked limit of 50 uA, and the regulator is at 40.0 uA. The
+sink's idle was not cut. It is the light-load damping, and one finger less (12.7 uA at tt, 35.8 uA
+in all) took the phase margin at no load with 50 pF from 50.8 to 45.0 deg at worst and VOUT's peak
+on a 1 us supply ramp from 1.887 to 1.986 V (doc/failures.md). The bias (7.7 uA against the
+plan's 4 uA) and the amplifier (11.4 uA) hold the rest of the gap.
