@@ -613,3 +613,53 @@ Seen: the amplifier deck's five AC runs, one for each excitation (VREF and the f
 wrote transfers of exactly zero, and the model stopped on a zero DC gain. Why: `alter @$src[acmag]`
 inside a `foreach` does not substitute the loop variable, and ngspice gives no error. Fix: the five
 runs are written out, each with its own `alter` lines.
+
+## Sink idle cut: each finger is light-load damping
+Seen: the sink's idle is 17.0 of the 40.0 uA at tt, 3.6 V (benches/iq_blocks.sp), and we tried to
+cut it in erdlo_sink by its width, which keeps it a fixed multiple of the replica and so of Ib. The
+variants, each checked with `signoff sim` one bench and one corner at a time on tt, ss, ff,
+ss_rc_low and ff_rc_high (every row of those benches met in each). No load is a copy of the
+stability deck with loads of 0 and 10 uA, outside the locked rows. The start peak is powerup's
+vout_peak_v at ss_rc_low with the 1 us ramp. The last column is the sink's current 145 to 195 us
+after a 1 ms ramp at ss, -40 C, 2.1 V (iq_blocks):
+
+| Sink | iq, tt, 3.6 V (uA) | phase_margin row, worst (deg) | No load, 50 pF, worst (deg) | Start peak (V) | Load-step overshoot, worst (mV) | After the slow ramp (uA) |
+|---|---|---|---|---|---|---|
+| four fingers, DC path of two nfets at L = 20 gated from ena (55f84f9) | 40.04 | 49.44 | 50.8 | 1.878 | 490.8 | 29.0 |
+| two fingers, the same pair | 31.55 | 45.95 | not run | not run | 554.6 | 289 |
+| three fingers, the same pair | 35.80 | 47.75 | 44.3 | 1.976 | 515.4 | 53.7 |
+| three fingers, the pair at L = 10 (ec12df2) | 35.80 | 47.79 | 41.5 | 2.000 | 518.0 | 8.2 |
+| three fingers, 2 MOhm from vqfg (8ad745f) | 35.80 | 47.69 | 45.0 | 1.986 | 514.6 | 8.1 |
+| four fingers, the pair at L = 10 | 40.04 | 49.49 | 47.9 | 1.901 | 493.2 | 10.9 |
+| four fingers, 2 MOhm from vqfg (dabf4c0, taken) | 40.04 | 49.39 | 51.7 | 1.887 | 489.9 | 10.8 |
+
+Why: the sink runs in weak inversion at idle, so its gm is its current over n UT, and that gm
+through Cs is the damping of the output pole at light load. Each finger less costs about 2 deg of
+the locked row (at 0.2 mA, ss, -40 C, 3.6 V, 50 pF) and 6 deg at no load. Its width also sets how
+much it takes while VOUT follows the pass gate's division on a 1 us ramp before the bias runs,
+which is the start peak (signoff/pending, start-peak). Feeding the replica in erdlo_bias from 1 Ib
+instead of 2 Ib, with four fingers, keeps the width (start peak 1.888 V) but halves the gm just the
+same: iq 30.82 uA, row 45.86 deg at ss (51.4 at ss_rc_low, 54.9 at ff), no load 35.3 deg, overshoot
+518.3 mV at ss, 120 C, 3.6 V, 0 pF (a copy of dabf4c0 without XMQ2, not kept).
+Fix: none for the idle. Four fingers stay, and the quiescent goal of 30 uA waits for a cheaper
+damping. The runs used a copy of signoff/erdlo.toml whose limits leave out the eleven _lq rows,
+because `signoff sim` refuses a bench that any of them reads, and the decks take no lq yet.
+
+## Sink gate after a slow supply ramp
+Seen: after a 1 ms VBAT ramp at ss, -40 C, 2.1 V the sink took 29.0 uA 145 to 195 us after the
+ramp's end against 11.0 uA after an EN start, and 144.7 uA at ss_rc_low (iq_blocks at 55f84f9).
+During the ramp it took up to 42 mA. With three fingers the window read 53.7 uA.
+Why: the loop captures VOUT at VBAT = 1.62 V, and VOUT's jump lifts the gate through Cs. The reset
+switch (gate on qrst = VBAT) and the DC pair (gates on ena = VBAT) pass vqfg, about 0.78 V, so
+both are nearly off while VBAT is below about 1.9 V. After qrst falls only the pair pulls the gate
+back, with a time constant near 100 us at 2.1 V, -40 C. The pair at L = 10 emptied it in time but
+halved how long the gate keeps a step (out_sink_step's coupling 2 to 3 us into a 0.2 V step fell
+from 0.53 to 0.31 at tt, and its 1.8 to 3.6 V ramp no longer reached 20 mA), because the pair's
+conductance grows with VBAT and temperature.
+Fix: the pair is replaced by a 2 MOhm res_high_po from vqfg to the gate, Cs x R = 10 us at every
+corner and every VBAT. At dabf4c0 the sink takes 10.8 uA in that window, as after the EN start,
+and 14.5 uA at ss_rc_low. During the ramp it peaks at 29 mA and is under 20 uA by VBAT = 1.78 V.
+out_sink_step reads a coupling of 0.75 and 20 mA at a 1.05 V rise (make blocks' tt deck). The
+powerup bench's ground current before the first load edge is at most 59.0 uA (the ff, 120 C idle)
+over tt, ss, ff, ss_rc_low and ff_rc_high, against 77.0 uA at ss, -40 C before. The cell's ena pin
+is no longer used inside it.
