@@ -3,8 +3,8 @@
 * SINK DEVICE
 * four replica fingers, L = 0.5
 * Its idle (11 to 27 uA over the corners, 17.0 at tt) is the regulator's minimum load, and its gm
-* through Cs damps the output pole at light load. Three fingers took the phase margin at no load
-* to 45 deg and VOUT's peak on a 1 us supply ramp to 1.99 V.
+* through Cs damps the output pole at light load. One finger less costs about 6 deg of phase
+* margin at no load and 0.1 V more of VOUT's peak on a 1 us supply ramp.
 XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=4 ad=58 as=58 pd=401.16 ps=401.16
 
 * COUPLING CAPACITOR
