@@ -2,8 +2,9 @@
 
 * SINK DEVICE
 * four replica fingers, L = 0.5
-* The idle of 15 to 19 uA is intended. It is the regulator's minimum load, and its gm through Cs
-* damps the output pole at no load.
+* Its idle (11 to 27 uA over the corners, 17.0 at tt) is the regulator's minimum load, and its gm
+* through Cs damps the output pole at light load. One finger less costs about 6 deg of phase
+* margin at no load and 0.1 V more of VOUT's peak on a 1 us supply ramp.
 XMs   VOUT g    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=4 ad=58 as=58 pd=401.16 ps=401.16
 
 * COUPLING CAPACITOR
@@ -26,12 +27,12 @@ XRs   g    gs   VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XMsw  gs   qrst vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DC PATH
-* The pseudo-resistor passes only femtoamperes near zero bias, so Mr1 and Mr2 hold g at vqfg after
-* qrst falls. Their gates are on ena rather than VOUT, because VOUT is below their threshold after
-* a slow VBAT ramp at ss, -40 C.
-* minimum width, longest L
-XMr1  g    ena  rm   VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMr2  rm   ena  vqfg VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pseudo-resistor passes only femtoamperes near zero bias, so Rdc holds g at vqfg after qrst
+* falls. It is a resistor, because while VBAT is below about 1.9 V (a slow ramp at ss, -40 C) the
+* reset switch and any device gated from VBAT are nearly off, and g followed VOUT up.
+* The cell's ena pin is not used inside.
+* 2 MOhm, Cs x Rdc = 10 us: g keeps a VOUT step's rise for a few us
+XRdc  g    vqfg VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 
 * SHUTDOWN PULL-DOWN
 * weak pull-down, W/L = 1/4
