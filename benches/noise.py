@@ -263,10 +263,18 @@ def block_runs(top, load, amps, vdd, op, devices):
 
     # amplifier with its bias, then alone for its noise; the servo's reach is bounded, because
     # the bias's power-good input on FB gives it a second solution with FB far below VREF
-    params.update(fb_op=params["vrs_op"], fb_span=FB_SPAN)
+    params.update(fb_op=params["vrs_op"], fb_span=FB_SPAN, fb_gain=0.0)
     guesses = {"fb": params["vrs_op"], "vrs": params["vrs_op"]}
-    loop_op = read_values(os.path.join(block("ea_loop.sp", params, ["xbias", "xea"],
-                                             guesses=guesses), "ea_loop_op.txt"))
+    held = read_values(os.path.join(block("ea_loop.sp", params, ["xbias", "xea"],
+                                          guesses=guesses), "ea_loop_op.txt"))
+    if abs(value(held, "vrs") - params["vrs_op"]) > 0.8 * FB_SPAN:
+        raise BenchError(f"ea_loop with FB held: vrs rests at {value(held, 'vrs'):.6g} V")
+    # then the servo on, from every node of the held run; 1e8 V/A takes OUT's current to within
+    # about 1/40 of its value at FB = vrs, and a steeper servo threw Newton into the reset state
+    params["fb_gain"] = 1e6 / FB_SPAN
+    guesses = {n: v for n, v in held.items() if "#" not in n and not n.startswith("m.")}
+    loop_op = read_values(os.path.join(block("ea_loop.sp", params, guesses=guesses),
+                                       "ea_loop_op.txt"))
     params["fb_op"] = value(loop_op, "fb")
     if abs(params["fb_op"] - params["vrs_op"]) > 0.8 * FB_SPAN:
         raise BenchError(f"ea_loop: FB rests at {params['fb_op']:.6g} V, at the servo's reach")

@@ -4,7 +4,8 @@ erdlo noise: the error amplifier's admittances at FB, VOUT and OUT, at the pass 
 * OUT at the gate voltage that carries the load (point.inc). A servo sets FB so that OUT's source
 * carries no DC current, as the pass gate draws none, and is open above a millihertz. Each AC
 * run drives one port and writes the currents into all three. The servo's reach is fb_span
-* either side of vrs, so that FB cannot fall to where the bias's power-good input resets vrs.
+* either side of vrs, so that FB cannot fall to where the bias's power-good input resets vrs, and
+* its gain is fb_gain volts per ampere.
 .include kit.inc
 .include point.inc
 Vbat vbat 0 {vbat_op}
@@ -25,13 +26,14 @@ Cw_enea enea 0    10f
 xea vbat 0 vrs fb out vout vbn vbp vcp vcn enea erdlo_ea
 
 * FB SERVO
-Bfb fbs 0 V = {fb_op} - {fb_span} * tanh(1e8 / {fb_span} * i(Vg))
+Bfb fbs 0 V = {fb_op} - {fb_span} * tanh({fb_gain} * i(Vg))
 Lfb fbs fbn 1e6
 Cfb fbn 0 1
 Vfb fb fbn dc 0 ac 0
 
-* Newton from the nodesets, through the servo's steep tanh, once fell into the bias's reset state
-* (vrs at 0.25 V) at ss, -40 C; gmin stepping from the same nodesets finds the running state.
+* Through a steep servo, Newton and gmin stepping from the regulator's nodesets fell into the
+* bias's reset state (vrs at 0.25 V at ss, -40 C). So the bench runs this deck twice: with
+* fb_gain = 0 (FB held at fb_op), then with the servo on, from the first run's every node.
 .option noopiter
 
 .control
