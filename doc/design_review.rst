@@ -192,6 +192,16 @@ Findings
        upstep_peak; powerup load_dip_mv, load_peak_mv; tests/test_post.py
      - recovery and upstep_peak met from 0 mA; the undershoot open (signoff/pending,
        undershoot_from_0, and the stretch row undershoot)
+   * - E4
+     - iq, tt, 3.6 V, by block: bias 7.7, amplifier 11.4, sink 17.0, divider 4.0, total 40.0 uA;
+       59.0 uA at ff, 120 C; 75 to 89 uA of ground current after a 1 ms ramp at ss, -40 C
+     - moderate
+     - The quiescent current by block is measured by the iq_blocks bench and stands in the
+       error budget. The sink's gate is held at vqfg through 2 MOhm, so a slow start leaves no
+       extra current in the sink. The idle is not cut: it is the light-load damping, and one
+       finger less costs about 6 deg of phase margin at no load and 0.1 V of start peak.
+     - iq_blocks, with tests/test_post.py and tests/test_iq_blocks.py; row iq; powerup ignd_ua
+     - Slow start fixed; the 30 uA goal open (signoff/pending, iq-goal)
    * - E5
      - noise: the model's loop was fitted to the whole regulator's loop gain, so a loop 20 dB
        too low moved model_err_db by at most 0.9 dB, within its 1.5 dB limit
@@ -202,6 +212,15 @@ Findings
        and the noise model uses it. The bench prints it against the whole loop.
      - noise, loop_err_db, loop_err_deg, ugf_mhz and ugf_model_mhz; project row loop_composed;
        tests/test_model.py and tests/test_noise_bench.py
+     - Fixed
+   * - E6
+     - netgen compares 38 devices against the schematic's 47; whether a missing unit of a merged
+       group changes the compared width was not checked
+     - minor
+     - A planted layout slip leaves one of f1's five folded-source units out of erdlo_ea's
+       layout; LVS fails it on the merged width (20 against 16 um at L = 8), so no own check is
+       needed. Shorted dummies are still dropped by LVS (signoff/pending, lvs-dummies).
+     - [[fault]] ea_source_unit_left_out of signoff/erdlo_ea.toml, fails = "lvs"
      - Fixed
    * - P1
      - loadstep, ss, 120 C, 3.6 V, 0 pF: the planned pull-up first passes 1 uA 41 ns into the
@@ -301,7 +320,8 @@ R1
 
 R2
    The reset reaches the gate through 300 kOhm while qrst is high (power-good form only, C1),
-   and a long-channel DC path (Mr1, Mr2) holds the gate at vqfg in operation. powerup prints
+   and a long-channel DC path (Mr1, Mr2, since replaced by 2 MOhm of res_high_po, E4) holds the
+   gate at vqfg in operation. powerup prints
    ignd_ua over the 10 us before each load edge, after the ramp start and after the EN restart.
    iq reads I(VBAT) 150 to 200 us after an EN start.
 
@@ -347,9 +367,10 @@ R3
    ============================ ============ ============== ==============
 
    The first cut, without the DC path, coupled 0.93, so the gate rises of 0.76 to 1.12 V that
-   20 mA needs (doc/failures.md) meant 0.8 to 1.2 V of VOUT rise. Mr1 and Mr2 now take part of
-   the coupling back within microseconds at tt and ff, where their gates on VBAT make them
-   strong.
+   20 mA needs (doc/failures.md) meant 0.8 to 1.2 V of VOUT rise. Mr1 and Mr2 then took part of
+   the coupling back within microseconds at tt and ff, where their gates on VBAT made them
+   strong; the 2 MOhm resistor that replaced them does so with Cs x R = 10 us at every corner
+   (E4).
 
 R4
    benches/blocks/ea_dc.sp (amplifier, pass device and divider with an ideal 1 uA bias, at ff,
