@@ -189,6 +189,16 @@ LVS fails it on the merged width, 16 um against 20 um (`signoff run signoff/erdl
 faults,lvs` at e48df74). signoff/erdlo.toml simulates the same two extracted netlists in every
 bench.
 
+While the low-quiescent range is not built, `signoff sim` refuses every bench that one of its
+`_lq` rows reads, though `signoff run` takes those rows as open (signoff/pending, sim-lq-rows). To
+run one bench at one corner while working, the benches here were run on a copy of the
+configuration whose limits leave those rows out, every other key unchanged:
+
+    mkdir -p build/dev
+    sed '/^# --- Low-quiescent range/,$d' signoff/erdlo.limits.toml > build/dev/erdlo.limits.toml
+    sed 's#signoff/erdlo.limits.toml#build/dev/erdlo.limits.toml#' signoff/erdlo.toml > build/dev/erdlo.toml
+    signoff sim build/dev/erdlo.toml loadstep --corner ss --at temp=120 --at vdd=3.6 --at cload=0
+
 signoff/erdlo_div.toml plants a ratio fault as well (tests/faults/divider_top_nine_segments.patch).
 A strap takes the dummy at the right end of the row into the top unit as a ninth segment, in the
 schematic and the layout alike, so LVS still matches but R_top/R_bot is 9/16. The divider's ratio
