@@ -550,8 +550,8 @@ E1 to E6
      before). With no output capacitor VOUT passes 1.98 V 24 ns into the release and the pull-up
      first conducts after 40 ns.
    - E3: from 0 mA, undershoot_mv 496 to 881 mV, t_rec_us at most 4.06 us, upstep_peak_mv at
-     most 91.2 mV; the powerup bench's own 0 <-> 20 mA steps print load_dip_mv 245.6 to 249.5 mV
-     and load_peak_mv 141.6 to 145.0 mV. The stretch undershoot from 0.1 mA reads 355.8 to
+     most 91.2 mV; the powerup bench's own 0 <-> 20 mA steps print load_dip_mv 245.6 to 444.0 mV
+     and load_peak_mv 141.6 to 234.5 mV. The stretch undershoot from 0.1 mA reads 355.8 to
      659.7 mV.
    - E4: iq_blocks at dabf4c0 reads bias 7.67, amplifier 11.38, sink 16.98, divider 4.01 uA,
      40.04 in all, at tt, 3.6 V, and 59.00 uA at ff, 120 C, 3.6 V (doc/error-budget.md). After the
