@@ -165,15 +165,21 @@ def test_linestep_ringing_to_the_end_gives_no_recovery():
     assert f["line_rec_us"] == [pytest.approx(x, abs=1e-4) for x in (2.15625, 1.48261, 2.42857)]
 
 
-def _linestep_rewritten(tmp_path, keep_row, keep_column):
-    lines = open(os.path.join(CASES, "linestep_ok", "linestep.dat")).read().splitlines()
+def _rewritten(tmp_path, bench, case, keep_row, keep_column):
+    """post's answer on a copy of a case's record with only the rows (index, columns) and the
+    columns (index) that the two tests keep."""
+    lines = open(os.path.join(CASES, case, f"{bench}.dat")).read().splitlines()
     out = []
     for k, ln in enumerate(lines):
         cols = ln.split()
         if keep_row(k, cols):
             out.append(" " + " ".join(c for j, c in enumerate(cols) if keep_column(j)))
-    (tmp_path / "linestep.dat").write_text("\n".join(out) + "\n")
-    return run_post("linestep", str(tmp_path))
+    (tmp_path / f"{bench}.dat").write_text("\n".join(out) + "\n")
+    return run_post(bench, str(tmp_path))
+
+
+def _linestep_rewritten(tmp_path, keep_row, keep_column):
+    return _rewritten(tmp_path, "linestep", "linestep_ok", keep_row, keep_column)
 
 
 def test_linestep_without_vout_fails(tmp_path):
@@ -315,14 +321,7 @@ def test_iq_blocks_figures_belong_to_their_start(folder, first, second):
 
 
 def _iq_blocks_rewritten(tmp_path, keep_row, keep_column):
-    lines = open(os.path.join(CASES, "iq_blocks_ok", "iq_blocks.dat")).read().splitlines()
-    out = []
-    for k, ln in enumerate(lines):
-        cols = ln.split()
-        if keep_row(k, cols):
-            out.append(" " + " ".join(c for j, c in enumerate(cols) if keep_column(j)))
-    (tmp_path / "iq_blocks.dat").write_text("\n".join(out) + "\n")
-    return run_post("iq_blocks", str(tmp_path))
+    return _rewritten(tmp_path, "iq_blocks", "iq_blocks_ok", keep_row, keep_column)
 
 
 def test_iq_blocks_without_the_sink_meter_fails(tmp_path):
