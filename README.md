@@ -300,7 +300,7 @@ depend on it, because every seed is fixed.
 
 - cells/: one block a file, hand-written SPICE, with the reason for each size beside its device.
 - benches/: the sign-off benches, plain ngspice decks (powerup, dc, stability, loadstep,
-  linestep, psrr, iq, iq_blocks, ea_gain, div), and the noise bench, benches/noise.py with its block
+  linestep, supplystep, psrr, iq, iq_blocks, ea_gain, div), and the noise bench, benches/noise.py with its block
   decks in benches/noise/. benches/post.py and benches/meas.py turn their waveforms into
   figures. benches/settle.py types out benches/settle.inc, the nodesets that put each AC bench's
   operating point at its power-up's settled state. benches/crossings.py and crossings.toml run the
@@ -313,8 +313,9 @@ depend on it, because every seed is fixed.
 - tests/: tests of the measurements, of the model, of the noise bench's readings, of doc/results.py, doc/datasheet.py and doc/sweeps.py, and of the netlists' house rules (5 V
   devices, junction areas, the kit's resistors and capacitors, a reason above each device), with
   their inputs in tests/cases/ (pytest).
-- doc/: the one documentation folder. It holds error-budget.md, design_review.rst (every review
-  finding, its fix and the run that covers it), crossings.md (the crossings of the ranges),
+- doc/: the one documentation folder. It holds error-budget.md, drive.md (the plan of the
+  large-signal gate drive), design_review.rst (every review finding, its fix and the run that
+  covers it), crossings.md (the crossings of the ranges),
   failures.md (each design failure, its cause and fix), sweeps.md with sweeps.py and vout_temp.png
   (the long sweeps), results.py (writes the results table above from a sign-off run),
   datasheet.md with its curves (PNG) and datasheet.py (writes its curves and tables from a
