@@ -143,7 +143,12 @@ VOUT is first captured at VBAT = 1.62 V, below the input range. It stays above 1
 is under 20 uA again by VBAT = 1.78 V, where before it peaked at 42 mA and stayed above 20 uA until
 186 us after the ramp's end (the waveforms of the ss runs at 2.1 V).
 
-The goal is 30 uA at tt, against the locked limit of 50 uA, and the regulator is at 40.0 uA. The
+The gate drive (erdlo_drive, doc/drive.md) came after this table and is metered at VBAT as well:
+1.05 uA at tt, 27 C, 3.6 V and 1.45 uA at ff, 120 C, 3.6 V, with 41.09 and 60.45 uA in all and
+every other block as in the table (`signoff sim build/dev/erdlo.toml iq_blocks --corner C --at
+vdd=3.6` at b1cd070, build/dev being the configuration without the low-quiescent rows, README).
+
+The goal is 30 uA at tt, against the locked limit of 50 uA, and the regulator is at 41.1 uA. The
 sink's idle was not cut. It is the light-load damping, and one finger less (12.7 uA at tt, 35.8 uA
 in all) took the phase margin at no load with 50 pF from 50.8 to 45.0 deg at worst and VOUT's peak
 on a 1 us supply ramp from 1.887 to 1.986 V (doc/failures.md). The bias (7.7 uA against the
