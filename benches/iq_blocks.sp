@@ -46,7 +46,11 @@ Cw_fbb  fb_b vss 10f
 xea vbat_ea vss vrs fb vg vout vbn vbp vcp vcn enea erdlo_ea
 
 * GATE DRIVE
-xdrive vbat_drive vss vout vg vbn vbp enb erdlo_drive
+xdrive vbat_drive vss vout_d vg_d vbn vbp enb erdlo_drive
+Rw_dsen vout   vout_d 0.5
+Cw_dsen vout_d vss    20f
+Rw_dvg  vg     vg_d   5
+Cw_dvg  vg_d   vss    20f
 
 * PASS DEVICE
 xpass vbat_p vg_p vout_p erdlo_pass

@@ -27,7 +27,12 @@ xea VBAT VSS vrs fb VGA VOUT vbn vbp vcp vcn enea erdlo_ea
 
 * GATE DRIVE
 * the transient pull-up of VG; on the amplifier's side of the gate strap
-xdrive VBAT VSS VOUT VGA vbn vbp enb erdlo_drive
+xdrive VBAT VSS vout_d vg_d vbn vbp enb erdlo_drive
+* sense and gate straps
+Rw_dsen VOUT   vout_d 0.5
+Cw_dsen vout_d VSS    20f
+Rw_dvg  VGA    vg_d   5
+Cw_dvg  vg_d   VSS    20f
 
 * PASS DEVICE
 xpass vbat_p vg_p vout_p erdlo_pass

@@ -11,7 +11,12 @@ Vvbp vbp 0 {vbp_op}
 Venb enb 0 {enb_op}
 Vout vout 0 dc {vout_op} ac 0
 Vg vg 0 dc {vg_op} ac 0
-xdrive vbat 0 vout vg vbn vbp enb erdlo_drive
+* sense and gate straps, the top level's estimated wire loads
+Rw_dsen vout vout_d 0.5
+Cw_dsen vout_d 0 20f
+Rw_dvg vg vg_d 5
+Cw_dvg vg_d 0 20f
+xdrive vbat 0 vout_d vg_d vbn vbp enb erdlo_drive
 
 .control
 set num_threads=1
