@@ -33,18 +33,23 @@ A transient pull-up of VG, the mirror image of the amplifier's pull-down:
 | mirror MUd : MUo | PMOS 8/0.5 : 80/0.5 | x10 | |
 | MUq | NMOS 1/0.5 on enb | | gu to VSS in shutdown |
 
-At no load it adds about 1 uA (replica and sensor; 41.11 uA of iq at tt against 40.04 before,
-review run iq1); at Ib/8, about 0.13 uA. At rest MUd and MUo sit at VSG = 0 and MUo puts 0.15 to
-0.17 nA on VG, so the path adds no small-signal gain. Cu loads VOUT with 3 pF below gu's corner
+At no load it adds about 1 uA (replica and sensor): iq_blocks meters 1.05 uA at tt, 3.6 V and
+1.45 uA at ff, 120 C (doc/error-budget.md, at b1cd070), and iq reads 41.09 uA at tt against
+40.04 before (make test in .ci/run at 6d6270f and at 5749dc0); at Ib/8, about 0.13 uA. At rest
+MUd and MUo sit at VSG = 0 and MUo puts 0.15 to 0.17 nA on VG (the review's operating points at
+c3361aa), so the path adds no small-signal gain. Cu loads VOUT with 3 pF below gu's corner
 (about 1 MHz) and with Ru plus MUr's 1/gm above it, inside the 0 to 50 pF of the stability rows.
 
 ## What VG needs
 
-At 0 pF VOUT follows an error of VG with a gain of about 35 (a VG 11 mV high held VOUT 380 mV
-low in the review's supply-step run), so each event is budgeted on two figures: how far VG may
-trail its target during the edge, and how soon VOUT leaves 1.8 V + 0.18 V if VG does not move.
-The VG swings are read from the sign-off run's waveforms and the supply-step bench with VG saved
-(ss corners; the gate taken as 5 pF).
+At 0 pF VOUT follows an error of VG with a gain of about 35 (a VG 11 mV high held VOUT 380 mV low in
+the review's supply-step run at ss, -40 C, 20 mA, 0 pF, `signoff sim build/dev/erdlo.toml
+supplystep` at c3361aa with VG saved in a copy of the deck), so each event is budgeted on two
+figures: how far VG may trail its target during the edge, and how soon VOUT leaves 1.8 V + 0.18 V if
+VG does not move. The VG swings are read from copies of the composed decks with VG saved: loadstep
+at ss, 120 C, 3.6 V, 0 pF and ss_rc_low, 120 C, 3.6 V, 0 pF from 0 mA, and supplystep at ss, -40 C,
+20 mA, 0 pF (`signoff sim build/dev/erdlo.toml` at a1d0b37 and c3361aa; the gate taken as 5 pF). The
+time to 1.98 V is from the same loadstep copy with 1 ns steps, and from the supply-step copy.
 
 | Event | Worst corner | VG moves | In | Mean current | VOUT at 1.98 V after | Drive at Ib | At Ib/8 |
 |---|---|---|---|---|---|---|---|
