@@ -534,37 +534,37 @@ D6
 
 E1 to E6
    The cases are the review's own (design-review notes of the third landing, at 4a8ed88). The
-   figures after the fixes come from ``signoff run signoff/erdlo.toml -j 7`` at 2770a37 (the
-   amplifier and the divider extracted, the other blocks schematic), read from its run folders,
-   unless a line says otherwise.
+   figures after the fixes come from ``make test`` in ``.ci/run`` on a fresh clone at a31708f
+   (the amplifier and the divider extracted, the other blocks schematic), read from its run
+   folders, unless a line says otherwise.
 
    - E1: supplystep, over the five corners at -40 and 120 C, 0 and 50 pF, 0.1 and 20 mA (80
-     runs): step_vout_max_v 1.825 to 2.019 V (3 runs above 1.98 V), step_vout_min_v 1.401 to
-     1.752 V (25 under 1.62 V), dip_peak_v 1.902 to 1.940 V, dip_err_mv at most 10.4 mV. Before
+     values, two steps in each of 40 runs): step_vout_max_v 1.825 to 2.018 V (4 values above
+     1.98 V), step_vout_min_v 1.398 to 1.750 V (25 under 1.62 V), dip_peak_v 1.902 to 1.940 V,
+     dip_err_mv at most 10.3 mV. Before
      the drive, the same bench at ss, -40 C, 20 mA, 0 pF read 1.287 to 2.600 V on the steps and
      2.823 V on the dip's return (a1d0b37). The amplifier's pull-down had fired through every
      fast rise of VBAT: gq lags its replica by Rq x Cq x slope, 135 mV at 1.5 V/us with
      30 kOhm; the cuts that led to Rq = 7.4 kOhm are in doc/failures.md.
-   - E2: loadstep vout_peak_v 1.987 to 2.105 V over the 80 runs (0 and 0.1 mA to 20 mA and back),
-     against 2.291 V at the review's corner before; overshoot_mv 187.5 to 304.6 mV (263 to 491
+   - E2: loadstep vout_peak_v 1.988 to 2.106 V over the 80 runs (0 and 0.1 mA to 20 mA and back),
+     against 2.291 V at the review's corner before; overshoot_mv 187.6 to 306.0 mV (263 to 491
      before). With no output capacitor VOUT passes 1.98 V 24 ns into the release and the pull-up
      first conducts after 40 ns.
-   - E3: from 0 mA, undershoot_mv 496 to 881 mV, t_rec_us at most 4.06 us, upstep_peak_mv at
-     most 91.2 mV; the powerup bench's own 0 <-> 20 mA steps print load_dip_mv 245.6 to 444.0 mV
-     and load_peak_mv 141.6 to 234.5 mV. The stretch undershoot from 0.1 mA reads 355.8 to
-     659.7 mV.
+   - E3: from 0 mA, undershoot_mv 499 to 886 mV, t_rec_us at most 4.07 us, upstep_peak_mv at
+     most 91.4 mV; the powerup bench's own 0 <-> 20 mA steps print load_dip_mv 241.2 to 447.1 mV
+     and load_peak_mv 142.1 to 234.7 mV. The stretch undershoot from 0.1 mA reads 358.1 to
+     663.3 mV.
    - E4: iq_blocks at dabf4c0 reads bias 7.67, amplifier 11.38, sink 16.98, divider 4.01 uA,
      40.04 in all, at tt, 3.6 V, and 59.00 uA at ff, 120 C, 3.6 V (doc/error-budget.md). After the
      1 ms ramp at ss, -40 C, 2.1 V the sink reads 10.79 uA, against 29.0 uA with the old DC path
-     (55f84f9), and at ss_rc_low 14.46 against 144.7 uA. In the run at 2770a37 the powerup
+     (55f84f9), and at ss_rc_low 14.46 against 144.7 uA. In the run at a31708f the powerup
      bench's ground current before the first load edge is at most 60.5 uA over the five corners
      (77.0 before), and iq reads 40.06 to 41.09 uA at tt with the gate drive's 1 uA. Three
      fingers of the sink (8ad745f) gave 35.80 uA but 45.0 deg at no load and 50 pF (from 50.8)
      and a 1.986 V start peak; the sink kept its four.
-   - E5: noise, every corner: the composed loop within 0.153 dB and 1.6 deg of the whole loop up
-     to the unity-gain frequency, unity-gain frequencies within 1.5 %, noise_model at most
-     0.0029 dB (``signoff sim build/dev/erdlo.toml noise -j 7`` at the commit after 2770a37 that
-     made the amplifier's loop deck start from a held FB). A 20 MOhm leak from the pass gate to
+   - E5: noise, every corner: the composed loop within 0.152 dB and 1.12 deg of the whole loop up
+     to the unity-gain frequency, unity-gain frequencies within 2.1 %, noise_model at most
+     0.0029 dB (the run at a31708f). A 20 MOhm leak from the pass gate to
      VBAT in a scratch copy reads loop_err_db = 21.8 dB while model_err_db stays at 0.015 dB
      (at 5f0a072). The drive's path from VOUT onto VG at ff, 120 C, 20 mA, which the first
      composition missed by 1.3 dB, is now a block run of the composition (doc/failures.md).
@@ -583,8 +583,8 @@ P1 to P9
    - P1: the four sizings and the capacitor from VOUT to VG are in doc/failures.md (2.083 to
      2.169 V at ss, 120 C, 3.6 V, 0 pF), and the adaptive bias of the pull-up (1.955 to
      1.979 V at that corner, recovery 4.90 us, upstep_peak 102.1 mV).
-   - P2, P3: after Rq = 7.4 kOhm and Ru = 56 kOhm, the run at 2770a37 (E1 above).
+   - P2, P3: after Rq = 7.4 kOhm and Ru = 56 kOhm, the run at a31708f (E1 above).
    - P5: noise and ea_gain run at every corner in that run; tests/test_settle.py and
      tests/test_cells.py pass.
-   - P7: MUl = 128/4, eight units at the unit's length; upstep_peak 91.2 mV at worst in the run
-     at 2770a37.
+   - P7: MUl = 128/4, eight units at the unit's length; upstep_peak 91.4 mV at worst in the run
+     at a31708f.

@@ -35,7 +35,7 @@ A transient pull-up of VG, the mirror image of the amplifier's pull-down:
 
 At no load it adds about 1 uA (replica and sensor): iq_blocks meters 1.05 uA at tt, 3.6 V and
 1.45 uA at ff, 120 C (doc/error-budget.md, at b1cd070), and iq reads 41.09 uA at tt against
-40.04 before (make test in .ci/run at 6d6270f and at 5749dc0); at Ib/8, about 0.13 uA. At rest
+40.04 before (make test in .ci/run at a31708f and at 5749dc0); at Ib/8, about 0.13 uA. At rest
 MUd and MUo sit at VSG = 0 and MUo puts 0.15 to 0.17 nA on VG (the review's operating points at
 c3361aa), so the path adds no small-signal gain. Cu loads VOUT with 3 pF below gu's corner
 (about 1 MHz) and with Ru plus MUr's 1/gm above it, inside the 0 to 50 pF of the stability rows.
