@@ -178,22 +178,25 @@ def _rewritten(tmp_path, bench, case, keep_row, keep_column):
     return run_post(bench, str(tmp_path))
 
 
-def _linestep_rewritten(tmp_path, keep_row, keep_column):
-    return _rewritten(tmp_path, "linestep", "linestep_ok", keep_row, keep_column)
+# a column dropped, or the record cut after a time: post must fail with no figure and say why
+BROKEN_RECORDS = [
+    ("linestep", "linestep_ok", 2, None, "no column v(vout)"),
+    # cut before the slow ramp: the 3.0 <-> 3.6 V pair alone
+    ("linestep", "linestep_ok", None, 170e-6, "expected two up and two down steps"),
+    ("iq_blocks", "iq_blocks_ok", 9, None, "no column i(vm_sink)"),
+    # cut before EN rises again: no second start
+    ("iq_blocks", "iq_blocks_ok", None, 1250e-6, "expected the ramp, then EN down and up"),
+    ("iq_blocks", "iq_blocks_ok", None, 1480e-6, "outside the record"),
+]
 
 
-def test_linestep_without_vout_fails(tmp_path):
-    rc, f, text = _linestep_rewritten(tmp_path, lambda k, c: True, lambda j: j != 2)
+@pytest.mark.parametrize("bench, case, column, t_last, says", BROKEN_RECORDS)
+def test_broken_record_fails(tmp_path, bench, case, column, t_last, says):
+    rc, f, text = _rewritten(tmp_path, bench, case,
+                             lambda k, c: t_last is None or k == 0 or float(c[0]) <= t_last,
+                             lambda j: j != column)
     assert (rc, f) == (1, {})
-    assert "no column v(vout)" in text
-
-
-def test_linestep_with_only_two_steps_fails(tmp_path):
-    # the record cut before the slow ramp holds the 3.0 <-> 3.6 V pair alone
-    rc, f, text = _linestep_rewritten(tmp_path, lambda k, c: k == 0 or float(c[0]) <= 170e-6,
-                                      lambda j: True)
-    assert (rc, f) == (1, {})
-    assert "expected two up and two down steps" in text
+    assert says in text
 
 
 def test_linestep_garbled_record_fails(tmp_path):
@@ -318,31 +321,6 @@ def test_iq_blocks_figures_belong_to_their_start(folder, first, second):
     assert rc == 0
     for k, name in enumerate(IQ_NAMES):
         assert f[name] == [pytest.approx(first[k], abs=1e-3), pytest.approx(second[k], abs=1e-3)], name
-
-
-def _iq_blocks_rewritten(tmp_path, keep_row, keep_column):
-    return _rewritten(tmp_path, "iq_blocks", "iq_blocks_ok", keep_row, keep_column)
-
-
-def test_iq_blocks_without_the_sink_meter_fails(tmp_path):
-    rc, f, text = _iq_blocks_rewritten(tmp_path, lambda k, c: True, lambda j: j != 9)
-    assert (rc, f) == (1, {})
-    assert "no column i(vm_sink)" in text
-
-
-def test_iq_blocks_without_the_restart_fails(tmp_path):
-    # the record cut before EN rises again: no second start, exit 1 and no figure
-    rc, f, text = _iq_blocks_rewritten(tmp_path, lambda k, c: k == 0 or float(c[0]) <= 1250e-6,
-                                       lambda j: True)
-    assert (rc, f) == (1, {})
-    assert "expected the ramp, then EN down and up" in text
-
-
-def test_iq_blocks_ending_inside_a_window_fails(tmp_path):
-    rc, f, text = _iq_blocks_rewritten(tmp_path, lambda k, c: k == 0 or float(c[0]) <= 1480e-6,
-                                       lambda j: True)
-    assert (rc, f) == (1, {})
-    assert "outside the record" in text
 
 
 def test_iq_blocks_window_past_en_fall_fails(tmp_path):
