@@ -50,7 +50,7 @@ bf22117 (the ss and ff figures with a kit.spice of that corner):
 | Bias current Ib | 0.996 uA | benches/blocks/bias_tb.sp |
 | vrs at 0.98 x VREF after EN | 40.1 us | benches/blocks/bias_softstart_tb.sp |
 | qrst release after FB is good | 4.28 us | benches/blocks/bias_pg_tb.sp |
-| Sink idle at 1.8 V | 16.4 uA (14.8 at ss, -40 C, 2.1 V; 18.8 at ff, 120 C, 3.6 V) | benches/blocks/out_sink_step.sp |
+| Sink idle at 1.8 V | 16.4 uA; on the ideal 1 uA bias of the block bench 14.8 at ss, -40 C, 2.1 V and 18.8 at ff, 120 C, 3.6 V, in the regulator 10.8 and 27.3 uA there (iq_blocks, doc/error-budget.md) | benches/blocks/out_sink_step.sp |
 | Divider ratio and resistance | 0.666667, 449.3 kOhm | benches/blocks/out_div.sp |
 
 The amplifier's net current out of VG peaks at 34.0 to 51.7 uA on the 0.1 to 20 mA step
