@@ -303,6 +303,38 @@ def iq_blocks(folder):
     return out, []
 
 
+SHDN_AVG = 20e-6      # s, the shutdown window: the last 20 us with EN low
+SHDN_SETTLE = 150e-6  # s, the least time from the ramp's end or EN's fall to the window
+SHDN_EDGE = 0.01      # of VBAT: EN above it has started to rise
+
+
+def shutdown(folder):
+    """Shutdown bench: VBAT ramps with EN low, EN rises, then falls again. ishdn_ua, the current
+    drawn from VBAT, the reference's feed and EN together, averaged over the last 20 us before EN
+    starts to rise (1 % of VBAT) and over the record's last 20 us, in that order; each window must open at least 150 us
+    after the ramp's end or EN's fall."""
+    names = ["time", "v(vbat)", "v(en_src)", "i(vbat)", "i(ven)", "i(vref)"]
+    t, vbat, en, ibat, ien, iref = _columns(folder, "shutdown.dat", *names)
+    t_ramp = meas.first_reach(t, vbat, max(vbat) * (1 - 1e-6))
+    en_up = meas.crossings(t, en, max(vbat) / 2, "up")
+    en_dn = meas.crossings(t, en, max(vbat) / 2, "down")
+    if len(en_up) != 1 or len(en_dn) != 1 or not t_ramp < en_up[0] < en_dn[0]:
+        raise MeasureError(f"expected the ramp with EN low, then EN up and down: ramp ends {t_ramp}, "
+                           f"EN up {en_up}, down {en_dn}")
+    # the first window ends where EN's edge starts: its own current would count otherwise
+    en_start = max(c for c in meas.crossings(t, en, SHDN_EDGE * max(vbat), "up") if c <= en_up[0])
+    windows = [(en_start - SHDN_AVG, en_start), (t[-1] - SHDN_AVG, t[-1])]
+    for (a, _), start in zip(windows, (t_ramp, en_dn[0])):
+        if a < start + SHDN_SETTLE:
+            raise MeasureError(f"the window from {a} opens less than {SHDN_SETTLE} s after {start}")
+    out = []
+    for a, b in windows:
+        # a source's current flows out of its + terminal
+        total = -sum(average(t, i, a, b) for i in (ibat, ien, iref))
+        out.append(f"ishdn_ua = {total * 1e6:.6g}")
+    return out, []
+
+
 PLATEAU_MIN = 10e-6   # s, the shortest span of constant load and VBAT that the dc bench holds
 DC_AVG = 2e-6         # s, the settled value: mean over a plateau's last 2 us
 
@@ -403,7 +435,8 @@ def stability(folder, loads=("0.1m", "0.2m", "0.5m", "1m", "20m")):
 
 
 BENCHES = {"powerup": powerup, "loadstep": loadstep, "linestep": linestep,
-           "supplystep": supplystep, "dc": dc, "stability": stability, "iq_blocks": iq_blocks}
+           "supplystep": supplystep, "dc": dc, "stability": stability, "iq_blocks": iq_blocks,
+           "shutdown": shutdown}
 
 
 def main(argv):

@@ -32,7 +32,7 @@ def test_cases_are_what_the_generator_writes(tmp_path):
     subprocess.run([sys.executable, str(copy / "make_cases.py")], check=True, timeout=60)
     for folder in ("powerup_ok", "loadstep_ok", "loadstep_rise", "loadstep_rise_late", "linestep_ok",
                    "linestep_ringing", "supplystep_ok", "dc_fall", "dc_rise", "stability_ok",
-                   "iq_blocks_ok", "iq_blocks_en_high"):
+                   "iq_blocks_ok", "iq_blocks_en_high", "shutdown_ok", "shutdown_after_run"):
         for name in os.listdir(os.path.join(CASES, folder)):
             with open(os.path.join(CASES, folder, name)) as a, open(copy / folder / name) as b:
                 assert a.read() == b.read(), f"{folder}/{name} differs from make_cases.py's output"
@@ -187,6 +187,12 @@ BROKEN_RECORDS = [
     # cut before EN rises again: no second start
     ("iq_blocks", "iq_blocks_ok", None, 1250e-6, "expected the ramp, then EN down and up"),
     ("iq_blocks", "iq_blocks_ok", None, 1480e-6, "outside the record"),
+    ("shutdown", "shutdown_ok", 6, None, "no column i(vref)"),
+    ("shutdown", "shutdown_ok", 5, None, "no column i(ven)"),
+    # cut while EN is high: no shutdown after the run
+    ("shutdown", "shutdown_ok", None, 340e-6, "expected the ramp with EN low, then EN up and down"),
+    # cut 100 us after EN's fall: the last window would open 80 us after it
+    ("shutdown", "shutdown_ok", None, 451e-6, "opens less than"),
 ]
 
 
@@ -342,8 +348,39 @@ def test_iq_blocks_garbled_record_fails(tmp_path):
     assert _cut_row_and_run(tmp_path, "iq_blocks", "iq_blocks_ok", 200, 6) == (1, {})
 
 
+@pytest.mark.parametrize("folder, first, second", [
+    ("shutdown_ok", 130.15, 0.17),
+    ("shutdown_after_run", 0.65, 96.15),
+])
+def test_shutdown_figures_belong_to_their_shutdown(folder, first, second):
+    # VBAT's mean over each window, plus the feed's 0.2 uA, less EN's 0.05 uA returned, in time
+    # order in both orders; the 1 mA from 20 ns into EN's edge lies outside the first window
+    rc, f, _ = run_post("shutdown", os.path.join(CASES, folder))
+    assert rc == 0
+    assert f["ishdn_ua"] == [pytest.approx(first, abs=0.005), pytest.approx(second, abs=0.005)]
+
+
+def test_shutdown_window_too_soon_after_the_ramp_fails(tmp_path):
+    # EN raised 95 to 100 us: the first window would open 74 us after the ramp's end
+    lines = open(os.path.join(CASES, "shutdown_ok", "shutdown.dat")).read().splitlines()
+    out = [lines[0]]
+    for ln in lines[1:]:
+        cols = ln.split()
+        if 100e-6 <= float(cols[0]) <= 201e-6:
+            cols[2] = f"{3.6:.12e}"
+        out.append(" " + " ".join(cols))
+    (tmp_path / "shutdown.dat").write_text("\n".join(out) + "\n")
+    rc, f, text = run_post("shutdown", str(tmp_path))
+    assert (rc, f) == (1, {})
+    assert "opens less than" in text
+
+
+def test_shutdown_garbled_record_fails(tmp_path):
+    assert _cut_row_and_run(tmp_path, "shutdown", "shutdown_ok", 50, 4) == (1, {})
+
+
 @pytest.mark.parametrize("bench", ["powerup", "loadstep", "linestep", "supplystep", "dc", "stability",
-                                   "iq_blocks"])
+                                   "iq_blocks", "shutdown"])
 def test_missing_files_fail(bench, tmp_path):
     rc, f, _ = run_post(bench, str(tmp_path))
     assert rc == 1
