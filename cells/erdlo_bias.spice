@@ -119,8 +119,10 @@ XMCL2 no nd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 nf=1 ad=1.16 as=1.16 
 * second stage
 XMC2P o2 no VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2N o2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* o2 low in shutdown
-XMC2D o2 enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* o2 high in shutdown
+* With the tail off, XMCR1 to XMCR3 (gates on VREF) tie no to ct, which leaks low, so XMC2P is on.
+* o2 is held at VBAT, where XMC2P carries nothing and cmp reads not good when EN rises.
+XMC2D o2 ena VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cmp = not o2
 XMKP cmp o2 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKN cmp o2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
