@@ -42,6 +42,7 @@ NOISE_HEADER = ["frequency_hz", "load_a", "transistor_v_rthz", "model_v_rthz"]
 NOISE_LOADS = (1e-4, 2e-2)    # A
 NOISE_SPOT = 1e4              # Hz, the frequency of the noise_model row
 CORNERS = ("tt", "ss", "ff")  # the locked corners, the ones drawn side by side
+SHEET_OWN_ROWS = ("iq_shutdown",)  # the project's rows that the table gives after the locked ones
 COLOURS = {"tt": "#1f5fa8", "ss": "#c0392b", "ff": "#2e8b57"}
 SIZE = (6.4, 4.0)             # in, at 100 dpi
 DPI = 100
@@ -581,10 +582,12 @@ def characteristics(groups, label, drawn):
     return "\n".join(out)
 
 
-def read_group(name, run, locked_only):
+def read_group(name, run, own_rows=None):
+    """A configuration's rows as the table gives them: all, or with own_rows the locked ones and
+    those of the project's own rows named there."""
     specs = results.config_specs(name, ROOT)
-    if locked_only:
-        specs = [spec for spec in specs if not spec.get("own")]
+    if own_rows is not None:
+        specs = [spec for spec in specs if not spec.get("own") or spec["name"] in own_rows]
     table_path = Path(run) / "spec" / "table.md"
     try:
         table = results.read_table(table_path.read_text())
@@ -742,8 +745,8 @@ def main(argv):
     corners = corner_table()
     values = read_values(run)
 
-    groups = [read_group("erdlo", run, locked_only=True)]
-    groups += [read_group(name, folder, locked_only=False)
+    groups = [read_group("erdlo", run, own_rows=SHEET_OWN_ROWS)]
+    groups += [read_group(name, folder)
                for name, folder in zip(("erdlo_ea", "erdlo_div"), blocks)]
     table = characteristics(groups, label, results.config_drawn("erdlo", ROOT))
     sheet = out / "datasheet.md"

@@ -292,6 +292,13 @@ Findings
      - Corrected in doc/drive.md and cells/erdlo_drive.spice
      - the review's runs
      - Fixed
+   * - S1
+     - shutdown, every corner: EN low draws 38 to 203 uA, XMC2P on against XMC2D holding the
+       power-good comparator's o2 low
+     - moderate
+     - o2 held at VBAT in shutdown
+     - shutdown, iq_shutdown
+     - Fixed
 
 Figures
 -------

@@ -66,6 +66,10 @@ line_reg,ss temp=-40 vdd=2.1,0.1,mV/V,schematic
 line_reg,tt temp=120 vdd=2.1,0.2,mV/V,schematic
 line_reg,ff temp=120 vdd=2.1,0.4,mV/V,schematic
 line_reg,tt temp=27 vdd=3.0,0.25,mV/V,schematic
+iq_shutdown,tt temp=-40 vdd=3.6,0.001,uA,schematic
+iq_shutdown,ff temp=120 vdd=3.6,0.02,uA,schematic
+iq_shutdown,tt temp=120 vdd=3.6,0.005,uA,schematic
+iq_shutdown,tt temp=120 vdd=3.6,0.004,uA,schematic
 """
 
 
@@ -91,8 +95,10 @@ def run(tmp_path):
     for name in ("tt", "tt_cload_5e-11_temp_-40_tramp_1e-06", "tt_cload_5e-11_temp_120_tramp_1e-06"):
         place(top, "powerup", name, "powerup_ok")
     (top / "spec" / "values.csv").write_text(VALUES)
-    specs = [s for s in results.config_specs("erdlo", ROOT) if not s.get("own")]
-    (top / "spec" / "table.md").write_text(table_md(specs, {"function_tt": 0.2, "line_reg": 0.4}))
+    specs = [s for s in results.config_specs("erdlo", ROOT)
+             if not s.get("own") or s["name"] in datasheet.SHEET_OWN_ROWS]
+    (top / "spec" / "table.md").write_text(table_md(specs, {"function_tt": 0.2, "line_reg": 0.4,
+                                                           "iq_shutdown": 0.02}))
     for name, row, value in (("erdlo_ea", "ea_gain", 75.0), ("erdlo_div", "div_vout", 1.8)):
         block = tmp_path / f"erdlo_{name[6:]}"
         (block / "spec").mkdir(parents=True)
@@ -230,7 +236,9 @@ def test_sheet_from_a_run(run):
     text = (run.parent / "doc" / "datasheet.md").read_text()
     rows = table_lines(text)
     locked = [s["name"] for s in results.config_specs("erdlo", ROOT) if not s.get("own")]
-    assert list(rows) == locked + ["erdlo_ea: ea_gain", "erdlo_div: div_vout"]
+    assert list(rows) == locked + ["iq_shutdown", "erdlo_ea: ea_gain", "erdlo_div: div_vout"]
+    # the project's shutdown row: typ the median of tt's 0.001, 0.005 and 0.004
+    assert rows["iq_shutdown"][2:7] == ["0.001000", "0.004000", "0.02000", "uA", "at most 1"]
     # line_reg: min 0.1 (ss), max 0.4 (ff), typ the median of tt's 0.3, 0.2 and 0.25
     assert rows["line_reg"][2:8] == ["0.1000", "0.2500", "0.4000", "mV/V", "at most 3",
                                      "erdlo_ea and erdlo_div extracted, the rest schematic"]

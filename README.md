@@ -300,7 +300,7 @@ depend on it, because every seed is fixed.
 
 - cells/: one block a file, hand-written SPICE, with the reason for each size beside its device.
 - benches/: the sign-off benches, plain ngspice decks (powerup, dc, stability, loadstep,
-  linestep, supplystep, psrr, iq, iq_blocks, ea_gain, div), and the noise bench, benches/noise.py with its block
+  linestep, supplystep, psrr, iq, iq_blocks, shutdown, ea_gain, div), and the noise bench, benches/noise.py with its block
   decks in benches/noise/. benches/post.py and benches/meas.py turn their waveforms into
   figures. benches/settle.py types out benches/settle.inc, the nodesets that put each AC bench's
   operating point at its power-up's settled state. benches/crossings.py and crossings.toml run the

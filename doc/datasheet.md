@@ -20,7 +20,7 @@ up on a fast rise of VOUT, the mirror of the amplifier's bounded pull-down.
 | VSS | supply | ground |
 | VOUT | output | regulated 1.8 V, 0 to 20 mA, 0 to 50 pF, pulled to VSS through a weak switch while EN is low |
 | VREF | input | 1.2 V reference, from a source of 10 kOhm, VOUT = 1.5 x VREF |
-| EN | input | enable, a Schmitt trigger on the VBAT scale, high (VBAT) runs the regulator and low shuts it down, no internal pull |
+| EN | input | enable, a Schmitt trigger on the VBAT scale, high (VBAT) runs the regulator and low shuts it down (shutdown current in row iq_shutdown below), no internal pull |
 
 ## Operating conditions
 
@@ -36,9 +36,9 @@ up on a fast rise of VOUT, the mirror of the amplifier's bounded pull-down.
 
 ## Electrical characteristics
 
-Each line is a row of the locked limits (signoff/erdlo.limits.toml) or of a drawn block's own
-configuration (signoff/erdlo_ea.toml, signoff/erdlo_div.toml), as the sign-off run below measured
-it. Min and max are taken over the row's corners, temperatures, inputs and loads. The corners are
+Each line is a row of the locked limits (signoff/erdlo.limits.toml), the project's shutdown row
+(iq_shutdown, signoff/erdlo.toml) or a row of a drawn block's own configuration
+(signoff/erdlo_ea.toml, signoff/erdlo_div.toml), as the sign-off run below measured it. Min and max are taken over the row's corners, temperatures, inputs and loads. The corners are
 tt, ss and ff, and where a row names no corners also the crossings ss_rc_low (slow MOS, low res and
 cap) and ff_rc_high (fast MOS, high res and cap). Typ is the median of the tt corner's figures over
 the same conditions, and is blank for a row that runs at other corners only. For vout_low,

@@ -148,6 +148,13 @@ The gate drive (erdlo_drive, doc/drive.md) came after this table and is metered 
 every other block as in the table (`signoff sim build/dev/erdlo.toml iq_blocks --corner C --at
 vdd=3.6` at b1cd070, build/dev being the configuration without the low-quiescent rows, README).
 
+With EN low the regulator draws at most 0.024 uA from VBAT, the reference's feed and EN together,
+against 1 uA in the project's row iq_shutdown (shutdown bench, after a power-up with EN low and
+470 us after EN falls from a run, every corner at -40 and 120 C, 2.1 and 3.6 V; `signoff sim
+build/dev/erdlo.toml shutdown -j 4` at 237f0c8). It is leakage, at most 0.0011 uA at -40 C. The
+largest part is the pass device's off-current, 14 nA at ff, 120 C, 3.6 V, which the sink's output
+pull-down returns to VSS.
+
 The goal is 30 uA at tt, against the locked limit of 50 uA, and the regulator is at 41.1 uA. The
 sink's idle was not cut. It is the light-load damping, and one finger less (12.7 uA at tt, 35.8 uA
 in all) took the phase margin at no load with 50 pF from 50.8 to 45.0 deg at worst and VOUT's peak

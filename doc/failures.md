@@ -800,3 +800,28 @@ supply_step_high 2.042 V (12 out), dip_peak 1.984 V (2 out, none before), upstep
 (4 out), release_peak 2.026 to 2.135 V. The bound stays at eight units. The dip after the step
 comes from the pull-up's slow relaxation (gu keeps VG rising for about 0.5 us after VOUT stops
 rising) together with FB's lag, not from its size.
+
+## Shutdown drew more than the running regulator
+With EN low the regulator drew 38.2 to 48.1 uA at 2.1 V and 150.6 to 203.3 uA at 3.6 V after a
+power-up with EN low, over the five corners at -40 and 120 C, against about 41 uA running at tt
+(`signoff sim build/dev/erdlo.toml shutdown -j 4` on the cells of 6f41293). After a run it read
+the same at 120 C by the record's end, 470 us after EN fell, and under 1 nA at -40 C, where the
+node below leaks down more slowly than the bench waits. No bench had read the supply current
+with EN low.
+
+The power-good comparator's tail is off in shutdown, and XMCR1 to XMCR3, whose gates stay on
+VREF, tie its output no to the tail node ct, which leaks low. XMC2P was then fully on against
+XMC2D, which held o2 at VSS. At ff, 120 C, 3.6 V no sat at 0.09 V.
+
+A pfet from VBAT to no, gated by ena, was tried first. It cut the shutdown current to 5 nA at
+that corner, but cmp then read "good" when EN rose. Until the start-up branch raised x, pgb
+fell for 0.9 us and the release timer charged to 0.87 V before the bias ran. XMC2D is now a pfet
+that holds o2 at VBAT in shutdown instead. XMC2P's drain then sits at its source, so no may float
+at any level, and cmp reads "not good" until the comparator decides. The shutdown current is at
+most 0.024 uA over the 40 values (237f0c8, same command), and the start-up at ss moved by at most
+0.15 us.
+
+An operating point with EN low (the shutdown bench's deck with VBAT held at 3.6 V) at ff and ss,
+120 C, and tt, -40 C, showed no device carrying more than 13.2 nA. The largest currents are the
+pass device's off-current into the sink's output pull-down and the leakage of the enable and qrst
+buffers.
