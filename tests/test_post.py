@@ -329,17 +329,23 @@ def test_iq_blocks_figures_belong_to_their_start(folder, first, second):
         assert f[name] == [pytest.approx(first[k], abs=1e-3), pytest.approx(second[k], abs=1e-3)], name
 
 
-def test_iq_blocks_window_past_en_fall_fails(tmp_path):
-    # EN brought down at 1.18 ms, inside the ramp's window
-    lines = open(os.path.join(CASES, "iq_blocks_ok", "iq_blocks.dat")).read().splitlines()
+def _en_held(tmp_path, bench, case, t_from, t_to, level):
+    """post's answer on a copy of a case's record with EN (v(en_src)) held at level from t_from
+    to t_to."""
+    lines = open(os.path.join(CASES, case, f"{bench}.dat")).read().splitlines()
     out = [lines[0]]
     for ln in lines[1:]:
         cols = ln.split()
-        if 1180e-6 <= float(cols[0]) <= 1300e-6:
-            cols[2] = f"{0.0:.12e}"
+        if t_from <= float(cols[0]) <= t_to:
+            cols[2] = f"{level:.12e}"
         out.append(" " + " ".join(cols))
-    (tmp_path / "iq_blocks.dat").write_text("\n".join(out) + "\n")
-    rc, f, text = run_post("iq_blocks", str(tmp_path))
+    (tmp_path / f"{bench}.dat").write_text("\n".join(out) + "\n")
+    return run_post(bench, str(tmp_path))
+
+
+def test_iq_blocks_window_past_en_fall_fails(tmp_path):
+    # EN brought down at 1.18 ms, inside the ramp's window
+    rc, f, text = _en_held(tmp_path, "iq_blocks", "iq_blocks_ok", 1180e-6, 1300e-6, 0.0)
     assert (rc, f) == (1, {})
     assert "runs past EN's fall" in text
 
@@ -362,15 +368,7 @@ def test_shutdown_figures_belong_to_their_shutdown(folder, first, second):
 
 def test_shutdown_window_too_soon_after_the_ramp_fails(tmp_path):
     # EN raised 95 to 100 us: the first window would open 74 us after the ramp's end
-    lines = open(os.path.join(CASES, "shutdown_ok", "shutdown.dat")).read().splitlines()
-    out = [lines[0]]
-    for ln in lines[1:]:
-        cols = ln.split()
-        if 100e-6 <= float(cols[0]) <= 201e-6:
-            cols[2] = f"{3.6:.12e}"
-        out.append(" " + " ".join(cols))
-    (tmp_path / "shutdown.dat").write_text("\n".join(out) + "\n")
-    rc, f, text = run_post("shutdown", str(tmp_path))
+    rc, f, text = _en_held(tmp_path, "shutdown", "shutdown_ok", 100e-6, 201e-6, 3.6)
     assert (rc, f) == (1, {})
     assert "opens less than" in text
 
