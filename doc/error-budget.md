@@ -151,9 +151,10 @@ vdd=3.6` at b1cd070, build/dev being the configuration without the low-quiescent
 With EN low the regulator draws at most 0.024 uA from VBAT, the reference's feed and EN together,
 against 1 uA in the project's row iq_shutdown (shutdown bench, after a power-up with EN low and
 470 us after EN falls from a run, every corner at -40 and 120 C, 2.1 and 3.6 V; `signoff sim
-build/dev/erdlo.toml shutdown -j 4` at 237f0c8). It is leakage, at most 0.0011 uA at -40 C. The
-largest part is the pass device's off-current, 14 nA at ff, 120 C, 3.6 V, which the sink's output
-pull-down returns to VSS.
+build/dev/erdlo.toml shutdown -j 4` at 237f0c8). It is leakage, at most 0.0011 uA at -40 C, where
+the figures lie at the simulator's resolution and one reads -0.00014 uA. The largest part is the
+pass device's off-current, 14 nA at ff, 120 C, 3.6 V, which the sink's output pull-down returns
+to VSS. The sign-off run at b35331a (README) gives the same figures.
 
 The goal is 30 uA at tt, against the locked limit of 50 uA, and the regulator is at 41.1 uA. The
 sink's idle was not cut. It is the light-load damping, and one finger less (12.7 uA at tt, 35.8 uA
